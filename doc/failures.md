@@ -1,0 +1,3 @@
+# Design failures
+
+Each entry gives the failure, its cause and the fix.
