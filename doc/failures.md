@@ -1,3 +1,9 @@
 # Design failures
 
 Each entry gives the failure, its cause and the fix.
+
+## Output mirror copies read high at fast_hot
+
+The first `outmirror` took its diode gate below an input cascode biased from a fixed `vcp`. Whenever the diode's Vsg was small the cascode sat in triode, so the diode and the copies worked at different Vsd, and at fast_hot the held outputs read 0.12 to 0.46 uA high. No fixed `vcp` kept both devices saturated from 2 to 20 uA at every corner. A plain diode with a self-cascode pair in each copy was tried next and still read 0.65 uA high at fast_hot and 20 uA, because the diode's Vsd (its Vsg, 0.3 V in weak inversion) and the copies' (half the supply) differ by up to 0.7 V.
+
+The fix drives the input cascode gate from a native follower of the diode gate, about 0.2 V down, so the saturation window moves with the diode's Vsg, and each rank samples that cascode gate together with the mirror gate. Every copy's lower device then holds the diode's own Vsd. The cell's `vcp` port was replaced by `vbn`, which biases the follower. The `outmirror_stage` bench now reads 0.010 and 0.028 uA at tt, 0.005 and 0.001 uA at slow_cold, and 0.046 and 0.125 uA at fast_hot, at 2 and 20 uA (schematic).
