@@ -1,21 +1,22 @@
-// Phase sequencer and winner-code capture for the Ermine-Rank channel.
+// Phase sequencer, winner choice and exclusion state of one Ermine-Rank channel.
 `timescale 1ns / 1ps
 
 module ermine_seq (
     input  logic       clk,
-    input  logic       rst_n,       // asynchronous, active low
+    input  logic       rst_n,
     input  logic       start,
-    input  logic [1:0] h,           // rank count minus one, taken at start
-    input  logic [3:0] vs,          // exclusion masters, analog levels
-    input  logic       vt0,         // absolute flag from the rejection pair
-    input  logic       vt1,         // relative flag from the rejection pair
+    input  logic [1:0] h,
+    input  logic [3:0] dhi,
+    input  logic [3:0] dlo,
+    input  logic       vt0,
+    input  logic       vt1,
     output logic       smp,
     output logic       smpd,
-    output logic       rst,
     output logic       ckp,
     output logic       ckn,
     output logic [3:0] ck,
-    output logic       r1en,        // held rank-1 copy into the relative compare
+    output logic [3:0] ex,
+    output logic       r1en,
     output logic [1:0] code0,
     output logic [1:0] code1,
     output logic [1:0] code2,
@@ -27,9 +28,7 @@ module ermine_seq (
     output logic       done
 );
 
-  // RESET SYNCHRONIZER
-  // Removal is moved to a posedge so that a negedge always passes between
-  // the release and the first accepted start.
+  // RESET RELEASE
   logic [1:0] reset_sync;
   logic       reset_n;
 
@@ -40,139 +39,165 @@ module ermine_seq (
   assign reset_n = reset_sync[1];
 
   // FRAME COUNTER
-  // Cycle 0 and 1 are the reset, then two cycles per rank. With h = 2 one
-  // spare cycle follows rank 1 so that the relative compare settles.
+  // Cycle 0 holds r0 and r1, cycle 1 holds r2 and r3, and rank k takes cycles
+  // 2 + 2k (h0, h1) and 3 + 2k (h2, h3). With h = 2 a spare cycle follows
+  // rank 1, since vt1 is taken one cycle after r1en.
   logic       busy;
-  logic [3:0] step;             // clock cycle within the frame
-  logic [1:0] ranks;            // latched h
-  logic [3:0] last_step;
-  logic       next_busy;
-  logic [3:0] next_step;
+  logic [3:0] cycle;
+  logic [1:0] ranks;
+  logic [3:0] last_cycle;
   logic       accept;
+  logic       frame_end;
+  logic       next_busy;
+  logic [3:0] next_cycle;
+  logic [1:0] next_ranks;
 
-  assign last_step = (ranks == 2'd1) ? 4'd6 : {1'b0, ranks, 1'b1} + 4'd2;
-  assign accept    = !busy && start;
+  assign last_cycle = (ranks == 2'd1) ? 4'd6 : {1'b0, ranks, 1'b1} + 4'd2;
+  assign accept     = !busy && start;
+  assign frame_end  = busy && cycle == last_cycle;
 
   always_comb begin
-    next_busy = busy;
-    next_step = step;
+    next_busy  = busy;
+    next_cycle = cycle;
+    next_ranks = ranks;
     if (accept) begin
-      next_busy = 1'b1;
-      next_step = 4'd0;
+      next_busy  = 1'b1;
+      next_cycle = 4'd0;
+      next_ranks = h;
+    end else if (frame_end) begin
+      next_busy  = 1'b0;
+      next_cycle = 4'd0;
     end else if (busy) begin
-      if (step == last_step) begin
-        next_busy = 1'b0;
-        next_step = 4'd0;
-      end else begin
-        next_step = step + 4'd1;
-      end
+      next_cycle = cycle + 4'd1;
     end
   end
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       busy  <= 1'b0;
-      step  <= 4'd0;
+      cycle <= 4'd0;
       ranks <= 2'd0;
     end else begin
-      busy <= next_busy;
-      step <= next_step;
-      if (accept) ranks <= h;
+      busy  <= next_busy;
+      cycle <= next_cycle;
+      ranks <= next_ranks;
     end
 
-  // PHASE DECODE OF THE NEXT CYCLE
-  logic [1:0] next_ranks;
+  // RANK OF EACH CYCLE
+  logic [2:0] rank;
+  logic       rank_cycle;
   logic [2:0] next_rank;
-  logic       next_in_ranks;
+  logic       next_rank_cycle;
 
-  assign next_ranks    = accept ? h : ranks;
-  assign next_rank     = 3'(next_step - 4'd2) >> 1;
-  assign next_in_ranks = next_busy && next_step >= 4'd2 && next_rank <= {1'b0, next_ranks};
+  assign rank            = 3'((cycle - 4'd2) >> 1);
+  assign rank_cycle      = busy && cycle >= 4'd2 && rank <= {1'b0, ranks};
+  assign next_rank       = 3'((next_cycle - 4'd2) >> 1);
+  assign next_rank_cycle = next_busy && next_cycle >= 4'd2 && next_rank <= {1'b0, next_ranks};
 
-  // POSEDGE PHASE FLOPS
-  logic       rst_rise;
-  logic       smpd_rise;
-  logic       ckp_rise;
-  logic       ckn_rise;
-  logic [3:0] ck_rise;
+  // PHASES
+  // Each phase is a rising-edge flop that opens it and a falling-edge flop
+  // that closes it; only one of the two changes at any edge, so no output
+  // glitches.
+  logic       smpd_open;
+  logic       ckp_open;
+  logic       ckn_open;
+  logic [3:0] ck_open;
+  logic       smpd_shut;
+  logic       ckp_shut;
+  logic       ckn_shut;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      rst_rise  <= 1'b0;
       smp       <= 1'b0;
-      smpd_rise <= 1'b0;
-      ckp_rise  <= 1'b0;
-      ckn_rise  <= 1'b0;
-      ck_rise   <= 4'b0000;
-    end else begin
-      rst_rise  <= next_busy && next_step == 4'd0;
-      smp       <= next_busy && next_step == 4'd0;
-      smpd_rise <= next_busy && next_step <= 4'd1;
-      ckp_rise  <= next_in_ranks && !next_step[0];
-      ckn_rise  <= next_in_ranks && next_step[0];
-      for (int k = 0; k < 4; k++)
-        ck_rise[k] <= next_in_ranks && !next_step[0] && next_rank == 3'(k);
-    end
-
-  // NEGEDGE ENABLES
-  // Each enable holds the inverse of its posedge flop, delayed half a cycle,
-  // so every output below is an AND of two inputs that never change at the
-  // same edge. Reset to zero keeps the outputs low while rst_n falls.
-  logic rst_open;
-  logic smpd_open;
-  logic ckp_open;
-  logic ckn_open;
-
-  always_ff @(negedge clk or negedge reset_n)
-    if (!reset_n) begin
-      rst_open  <= 1'b0;
       smpd_open <= 1'b0;
       ckp_open  <= 1'b0;
       ckn_open  <= 1'b0;
+      ck_open   <= 4'b0000;
     end else begin
-      rst_open  <= !rst_rise;
-      smpd_open <= !(smpd_rise && busy && step == 4'd1);
-      ckp_open  <= !ckp_rise;
-      ckn_open  <= !ckn_rise;
+      smp       <= next_busy && next_cycle == 4'd0;
+      smpd_open <= next_busy && next_cycle <= 4'd1;
+      ckp_open  <= next_rank_cycle && !next_cycle[0];
+      ckn_open  <= next_rank_cycle && next_cycle[0];
+      for (int k = 0; k < 4; k++)
+        ck_open[k] <= next_rank_cycle && !next_cycle[0] && next_rank == 3'(k);
     end
 
-  assign rst  = rst_rise & rst_open;
-  assign smpd = smpd_rise & smpd_open;
-  assign ckp  = ckp_rise & ckp_open;
-  assign ckn  = ckn_rise & ckn_open;
-  assign ck   = ck_rise & {4{ckp_open}};
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n) begin
+      smpd_shut <= 1'b0;
+      ckp_shut  <= 1'b0;
+      ckn_shut  <= 1'b0;
+    end else begin
+      smpd_shut <= smpd_open && cycle == 4'd1;
+      ckp_shut  <= ckp_open;
+      ckn_shut  <= ckn_open;
+    end
 
-  // WINNER CAPTURE
-  // vs is sampled only at the posedge that ends r3 or a rank's h3. The
-  // masters set during ckn and are frozen from its fall, so the level has
-  // been stable for half a cycle at that edge.
-  logic [3:0] vs_last;          // masters at the end of the previous rank
-  logic [3:0] fresh;
-  logic [1:0] fresh_code;
-  logic       fresh_single;
-  logic [2:0] rank;
-  logic       rank_end;
+  assign smpd = smpd_open & ~smpd_shut;
+  assign ckp  = ckp_open & ~ckp_shut;
+  assign ckn  = ckn_open & ~ckn_shut;
+  assign ck   = ck_open & ~{4{ckp_shut}};
 
-  assign rank     = 3'(step - 4'd3) >> 1;
-  assign rank_end = busy && step >= 4'd3 && step[0] && rank <= {1'b0, ranks};
-  assign fresh    = vs & ~vs_last;
+  // WINNER CHOICE
+  // dhi and dlo are taken at the edge that raises ckn; any free column above
+  // the high threshold beats every column that passes only the low one.
+  logic [3:0] excluded;
+  logic [3:0] high_free;
+  logic [3:0] low_free;
+  logic [3:0] candidates;
+  logic [3:0] pick;
+  logic [1:0] pick_code;
+  logic       decision;
+  logic       decide_edge;
+  logic [3:0] chosen;
 
-  always_comb begin
-    fresh_code = 2'd0;
-    for (int i = 3; i >= 0; i--)
-      if (fresh[i]) fresh_code = 2'(i);
-  end
+  assign high_free = dhi & ~excluded;
+  assign low_free  = dlo & ~excluded;
 
-  assign fresh_single = fresh != 4'b0000 && (fresh & (fresh - 4'd1)) == 4'b0000;
+  assign candidates = (high_free != 4'b0000) ? high_free : low_free;
+  assign pick       = candidates & ~(candidates - 4'd1);
+  assign pick_code  = {pick[3] | pick[2], pick[3] | pick[1]};
+
+  assign decision    = pick != 4'b0000;
+  assign decide_edge = rank_cycle && !cycle[0];
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      vs_last    <= 4'b0000;
-      code0      <= 2'd0;
-      code1      <= 2'd0;
-      code2      <= 2'd0;
-      code3      <= 2'd0;
-      valid      <= 4'b0000;
+      chosen <= 4'b0000;
+      code0  <= 2'd0;
+      code1  <= 2'd0;
+      code2  <= 2'd0;
+      code3  <= 2'd0;
+      valid  <= 4'b0000;
+    end else begin
+      chosen <= decide_edge ? pick : 4'b0000;
+      if (accept) valid <= 4'b0000;
+      if (decide_edge) begin
+        valid[rank[1:0]] <= decision;
+        if (decision)
+          case (rank[1:0])
+            2'd0: code0 <= pick_code;
+            2'd1: code1 <= pick_code;
+            2'd2: code2 <= pick_code;
+            2'd3: code3 <= pick_code;
+          endcase
+      end
+    end
+
+  // EXCLUSIONS
+  // The chosen column is excluded at the fall of ckn. The state clears in the
+  // middle of r0, and smp masks it from the rise of r0 so the columns are
+  // released as sampling starts.
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n)      excluded <= 4'b0000;
+    else if (smp)      excluded <= 4'b0000;
+    else if (ckn_open) excluded <= excluded | chosen;
+
+  assign ex = excluded & ~{4{smp}};
+
+  // FLAGS AND FRAME END
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       r1en       <= 1'b0;
       abs_reject <= 1'b0;
       rel_reject <= 1'b0;
@@ -180,35 +205,17 @@ module ermine_seq (
       done       <= 1'b0;
     end else begin
       if (accept) begin
-        valid     <= 4'b0000;
         r1en      <= 1'b0;
         rel_valid <= 1'b0;
         done      <= 1'b0;
       end
-
-      if (busy && step == 4'd1) vs_last <= vs;
-
-      if (rank_end) begin
-        vs_last     <= vs;
-        valid[rank] <= fresh_single;
-        case (rank[1:0])
-          2'd0: code0 <= fresh_code;
-          2'd1: code1 <= fresh_code;
-          2'd2: code2 <= fresh_code;
-          2'd3: code3 <= fresh_code;
-        endcase
-        if (rank == 3'd0) abs_reject <= vt0;
-        if (rank == 3'd1) r1en <= fresh_single;
-      end
-
-      // The relative flag is taken one cycle after r1en can change, so the
-      // compare has 250 ns to settle with or without the rank-1 copy.
-      if (busy && step == 4'd6 && ranks != 2'd0) begin
+      if (busy && cycle == 4'd3) abs_reject <= vt0;
+      if (busy && cycle == 4'd5) r1en <= valid[1];
+      if (busy && cycle == 4'd6 && ranks != 2'd0) begin
         rel_reject <= vt1;
         rel_valid  <= 1'b1;
       end
-
-      if (busy && step == last_step) done <= 1'b1;
+      if (frame_end) done <= 1'b1;
     end
 
 endmodule

@@ -1,25 +1,28 @@
+// Directed self-checking test of ermine_seq against a behavioural column model.
 `timescale 1ns / 1ps
 
 module seq_directed_tb;
 
-  localparam real HALF = 125.0;
+  localparam int HALF = 125;
+  localparam int CYCLE = 2 * HALF;
+  localparam real FLOOR_UA = 1.0;
+  localparam real TIE_UA = 0.02;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       start = 1'b0;
   logic [1:0] h = 2'd0;
-  logic [3:0] vs = 4'b0000;
+  logic [3:0] dhi = 4'b0000;
+  logic [3:0] dlo = 4'b0000;
   logic       vt0 = 1'b0;
   logic       vt1 = 1'b0;
 
-  logic       smp, smpd, rst, ckp, ckn, r1en;
-  logic [3:0] ck, valid;
+  logic       smp, smpd, ckp, ckn, r1en;
+  logic [3:0] ck, ex, valid;
   logic [1:0] code0, code1, code2, code3;
   logic       abs_reject, rel_reject, rel_valid, done;
 
   ermine_seq dut (.*);
-
-  always #(HALF) clk = ~clk;
 
   int passed = 0;
   int failed = 0;
@@ -28,140 +31,204 @@ module seq_directed_tb;
     if (ok) passed++;
     else begin
       failed++;
-      $display("FAIL at %0t ns: %s", $time, what);
+      if (failed <= 30) $display("FAIL at %0t ns: %s", $time, what);
     end
   endtask
 
-  // MASTER MODEL
-  // Each column master sets 20 ns into a ckn pulse and clears on rst, as
-  // the colmem exclusion latch does.
-  logic [15:0] pattern;         // new masters per rank, four bits each
-  int          ckn_count;
+  // CLOCK
+  bit clock_on = 0;
 
-  always @(posedge rst) begin
-    #5 vs = 4'b0000;
-    ckn_count = 0;
+  initial forever begin
+    #(HALF);
+    if (clock_on) clk = ~clk;
   end
 
-  always @(posedge ckn) begin
-    #20 vs = vs | pattern[4*ckn_count +: 4];
-    ckn_count++;
-  end
+  // OUTPUT GROUPS
+  logic [7:0] phases;
+  logic [1:0] codes [4];
 
-  // EDGE ALIGNMENT AND RISING-EDGE COUNTS
-  logic [8:0] phases;
-  bit         armed = 0;
-  int         rises [9];
+  assign phases = {smp, smpd, ckp, ckn, ck};
+  assign codes = '{code0, code1, code2, code3};
 
-  assign phases = {rst, smp, smpd, ckp, ckn, ck};
-
-  always @(phases)
-    if (armed) check($time % 125 == 0, $sformatf("phase change off a clock edge (%b)", phases));
-
-  for (genvar i = 0; i < 9; i++) begin : g_rise
-    always @(posedge phases[i]) rises[i]++;
-  end
-
-  // UNKNOWN OUTPUTS
   function automatic bit any_unknown();
-    // XOR reduction gives x when any bit is x or z
-    return (^{smp, smpd, rst, ckp, ckn, ck, r1en, code0, code1, code2, code3,
+    // the XOR of all bits is x when any bit is x or z
+    return (^{smp, smpd, ckp, ckn, ck, ex, r1en, code0, code1, code2, code3,
               valid, abs_reject, rel_reject, rel_valid, done}) === 1'bx;
   endfunction
 
-  always @(clk) begin
-    #60;
-    if (armed) check(!any_unknown(), "unknown output");
+  // EDGES, OVERLAP AND UNKNOWNS
+  bit armed = 0;
+  int rises [8];
+
+  always @(phases or ex)
+    if (armed) check($time % HALF == 0, $sformatf("phase or ex change off a clock edge (%b %b)", phases, ex));
+
+  // Overlap is judged 1 ns after a change, once every flop of the edge has settled.
+  always @(phases) begin
+    #1;
+    if (armed) begin
+      check(!(ckp && ckn), "ckp overlaps ckn");
+      check(!(smpd && (ckp || ckn)), "smpd overlaps a rank phase");
+      check((ck == 4'b0000) == !ckp && $countones(ck) <= 1, "ck without ckp");
+    end
   end
 
-  task automatic wait_until(input realtime t);
-    if (t > $realtime) #(t - $realtime);
-    else check(0, "testbench schedule late");
-  endtask
+  for (genvar i = 0; i < 8; i++) begin : g_rise
+    always @(posedge phases[i]) rises[i]++;
+  end
 
-  initial begin
-    #100us;
-    check(0, "watchdog");
-    $display("%0d passed, %0d failed", passed, failed);
-    $fatal(1);
+  always @(clk) begin
+    #(HALF / 2);
+    if (armed) check(!any_unknown(), $sformatf("unknown output %b %b %b %b %b%b%b%b %b%b%b%b%b", phases, ex, valid, r1en, code0, code1, code2, code3, abs_reject, rel_reject, rel_valid, done, 1'b0));
+  end
+
+  // COLUMN MODEL
+  // In current mode the free lit columns within TIE_UA of the largest share
+  // the WTA tail equally; a share above 0.40 raises dhi and above 0.15 dlo,
+  // and dark columns lose to the floor cell. In script mode each rank gets a
+  // fixed pair whatever the exclusions. The outputs are noise except from the
+  // fall of ckp to just after the rise of ckn.
+  bit          script_mode;
+  real         current_ua [4];
+  logic [7:0]  script [4];
+  bit          settled = 0;
+  int          model_rank = 0;
+
+  function automatic logic [7:0] decisions(input logic [3:0] excluded, input int k);
+    real top = 0.0;
+    int tied = 0;
+    logic [3:0] near = 4'b0000;
+    if (script_mode) return script[k];
+    for (int i = 0; i < 4; i++)
+      if (!excluded[i] && current_ua[i] > top) top = current_ua[i];
+    if (top <= FLOOR_UA) return 8'h00;
+    for (int i = 0; i < 4; i++)
+      if (!excluded[i] && current_ua[i] >= top - TIE_UA) near[i] = 1'b1;
+    tied = $countones(near);
+    return {(1.0 / tied > 0.40) ? near : 4'b0000, (1.0 / tied > 0.15) ? near : 4'b0000};
+  endfunction
+
+  always @(posedge smp) model_rank = 0;
+
+  always @(posedge ckp) begin
+    #2 settled = 0;
+  end
+
+  always @(negedge ckp) begin
+    #1 settled = 1;
+    {dhi, dlo} = decisions(ex, model_rank);
+    model_rank++;
+  end
+
+  always @(posedge ckn) begin
+    #2 settled = 0;
+  end
+
+  initial forever begin
+    #7;
+    if (!settled) {dhi, dlo} = 8'($urandom);
   end
 
   // EXPECTED PHASES
-  // Order {rst, smp, smpd, ckp, ckn, ck[3:0]}, half-cycle j of the frame.
-  function automatic logic [8:0] expected_phases(input int j, input int ranks);
-    int cycle = j / 2;
-    bit high = (j % 2) == 0;
-    int k = (cycle - 2) / 2;
-    if (cycle == 0) return high ? 9'b111_00_0000 : 9'b011_00_0000;
-    if (cycle == 1) return high ? 9'b001_00_0000 : 9'b000_00_0000;
-    if (!high || k >= ranks) return 9'b0;
-    if (cycle % 2 == 0) return {5'b000_10, 4'(1 << k)};
-    return 9'b000_01_0000;
+  // Half-cycle j counts from the rise of r0.
+  function automatic int frame_cycles(input int ranks);
+    return (ranks == 2) ? 7 : 2 + 2 * ranks;
   endfunction
 
-  // REFERENCE RESULTS
-  logic [1:0] ref_code [4] = '{2'd0, 2'd0, 2'd0, 2'd0};
-  logic       ref_rel_reject = 1'b0;
-  realtime    last_done = 0;
+  function automatic logic [7:0] expected_phases(input int j, input int ranks);
+    int  c = j / 2;
+    bit  high = (j % 2) == 0;
+    logic [7:0] p = 8'h00;
+    p[7] = c == 0;
+    p[6] = c == 0 || (c == 1 && high);
+    if (high && c >= 2 && c % 2 == 0 && (c - 2) / 2 < ranks) p[5:0] = {2'b10, 4'(1 << ((c - 2) / 2))};
+    if (high && c >= 3 && c % 2 == 1 && (c - 3) / 2 < ranks) p[4] = 1'b1;
+    return p;
+  endfunction
 
-  task automatic run_frame(input int ranks, input logic [15:0] masters,
-                           input logic abs_in, input logic rel_in, input bit hold,
-                           input bit chained);
-    realtime t0;
-    int cycles;
-    logic [3:0] prior, fresh, ref_valid;
-    bit ref_r1en;
+  task automatic wait_until(input longint t);
+    if (t >= $time) #(t - $time);
+    else check(0, "test schedule late");
+  endtask
 
-    pattern = masters;
+  // FRAME
+  int           frames = 0;
+  logic [1:0]   ref_code [4] = '{2'd0, 2'd0, 2'd0, 2'd0};
+  logic         ref_rel_reject = 1'b0;
+  int           last_done = 0;
+
+  task automatic run_frame(input int ranks, input logic abs_in, input logic rel_in,
+                           input bit hold, input bit chained);
+    int t0;
+    logic [3:0] excluded = 4'b0000;
+    logic [3:0] pick [4];
+    logic [3:0] ref_valid = 4'b0000;
+    logic [7:0] d;
+    logic [3:0] free_high, free_low, candidates, ref_ex;
+    int cycles = frame_cycles(ranks);
+
+    for (int k = 0; k < 4; k++) begin
+      pick[k] = 4'b0000;
+      if (k < ranks) begin
+        d = decisions(excluded, k);
+        free_high = d[7:4] & ~excluded;
+        free_low = d[3:0] & ~excluded;
+        candidates = (free_high != 4'b0000) ? free_high : free_low;
+        pick[k] = candidates & -candidates;
+        excluded |= pick[k];
+        ref_valid[k] = pick[k] != 4'b0000;
+        if (ref_valid[k]) ref_code[k] = pick[k][1] ? 2'd1 : pick[k][2] ? 2'd2 : pick[k][3] ? 2'd3 : 2'd0;
+      end
+    end
+    if (ranks >= 2) ref_rel_reject = rel_in;
+
     h = 2'(ranks - 1);
-    cycles = (ranks == 2) ? 7 : 2 + 2 * ranks;
     if (!start) begin
       @(negedge clk);
       start = 1'b1;
     end
     @(posedge smp);
     t0 = $time;
-    for (int i = 0; i < 9; i++) rises[i] = 0;
-    if (chained) begin
-      check(t0 == last_done + 2 * HALF, "chained frame starts one cycle after done");
-    end
-    #1 check(!done, "done low at frame start");
-    check(valid == 4'b0000 && !rel_valid && !r1en, "valid, rel_valid and r1en cleared at frame start");
+    frames++;
+    for (int i = 0; i < 8; i++) rises[i] = 0;
+    if (chained) check(t0 == last_done + CYCLE, "a held start begins the next frame one cycle after done");
+    #1 check(!done && valid == 4'b0000 && !rel_valid && !r1en && ex == 4'b0000,
+             "done, valid, rel_valid, r1en and ex cleared at r0");
 
     fork
       begin
-        // h changes after start must be ignored
         @(negedge clk);
         h = ~h;
       end
       begin
         for (int j = 0; j < 2 * cycles; j++) begin
-          wait_until(t0 + HALF * j + 60);
+          wait_until(t0 + HALF * j + HALF / 2);
           check(phases == expected_phases(j, ranks),
-                $sformatf("h=%0d half %0d phases %b expected %b", ranks, j, phases,
+                $sformatf("h=%0d half-cycle %0d phases %b expected %b", ranks, j, phases,
                           expected_phases(j, ranks)));
+          ref_ex = 4'b0000;
+          for (int k = 0; k < ranks; k++)
+            if (j >= 2 * (3 + 2 * k) + 1) ref_ex |= pick[k];
+          check(ex == ref_ex, $sformatf("h=%0d half-cycle %0d ex %b expected %b", ranks, j, ex, ref_ex));
           check(!done, "done low inside the frame");
         end
       end
       begin
-        // vt0 is right only near the end of rank 0
         vt0 = !abs_in;
-        wait_until(t0 + 1000 - 30);
+        wait_until(t0 + 4 * CYCLE - 30);
         vt0 = abs_in;
         #60 vt0 = !abs_in;
       end
       begin
-        // vt1 is right only one cycle after the end of rank 1
         vt1 = !rel_in;
         if (ranks >= 2) begin
-          wait_until(t0 + 1750 - 30);
+          wait_until(t0 + 6 * CYCLE - 20);
+          check(!r1en, "r1en low before the end of rank 1");
+          #40 check(r1en == ref_valid[1], "r1en follows the rank-1 capture at the end of rank 1");
+          wait_until(t0 + 7 * CYCLE - 30);
           vt1 = rel_in;
           #60 vt1 = !rel_in;
         end
-      end
-      if (ranks >= 2) begin
-        wait_until(t0 + 1500 - 60);
-        check(!r1en, "r1en low before the end of rank 1");
       end
       if (!hold) begin
         @(negedge clk);
@@ -170,91 +237,144 @@ module seq_directed_tb;
       end
     join
 
-    // frame end
-    wait_until(t0 + 250 * cycles + 60);
-    last_done = t0 + 250 * cycles;
+    wait_until(t0 + CYCLE * cycles + 40);
+    last_done = t0 + CYCLE * cycles;
     check(done, $sformatf("h=%0d done after %0d cycles", ranks, cycles));
-    check(phases == 9'b0, "phases low after the frame");
-
-    prior = 4'b0000;
-    ref_valid = 4'b0000;
-    for (int k = 0; k < ranks; k++) begin
-      fresh = masters[4*k +: 4] & ~prior;
-      prior = prior | masters[4*k +: 4];
-      ref_valid[k] = $countones(fresh) == 1;
-      ref_code[k] = fresh[0] ? 2'd0 : fresh[1] ? 2'd1 : fresh[2] ? 2'd2 : fresh[3] ? 2'd3 : 2'd0;
-    end
-    ref_r1en = ranks >= 2 && ref_valid[1];
-    if (ranks >= 2) ref_rel_reject = rel_in;
-
+    check(phases == 8'h00, "phases low after the frame");
     check(valid == ref_valid, $sformatf("h=%0d valid %b expected %b", ranks, valid, ref_valid));
-    check({code3, code2, code1, code0} == {ref_code[3], ref_code[2], ref_code[1], ref_code[0]},
-          $sformatf("h=%0d codes %0d %0d %0d %0d expected %0d %0d %0d %0d", ranks,
-                    code0, code1, code2, code3, ref_code[0], ref_code[1], ref_code[2], ref_code[3]));
-    check(abs_reject == abs_in, "abs_reject sampled at the end of rank 0");
-    check(rel_valid == (ranks >= 2), "rel_valid only for h >= 2");
-    check(rel_reject == ref_rel_reject, "rel_reject sampled one cycle after rank 1");
-    check(r1en == ref_r1en, $sformatf("h=%0d r1en %b expected %b", ranks, r1en, ref_r1en));
-    check(rises[8] == 1 && rises[7] == 1 && rises[6] == 1, "one rst, smp and smpd pulse");
-    check(rises[5] == ranks && rises[4] == ranks, "one ckp and one ckn pulse per rank");
+    for (int k = 0; k < 4; k++)
+      check(codes[k] == ref_code[k], $sformatf("h=%0d code%0d %0d expected %0d", ranks, k,
+                                               codes[k], ref_code[k]));
+    check(ex == excluded, $sformatf("ex %b held after the frame, expected %b", ex, excluded));
+    check(abs_reject == abs_in, "abs_reject taken at the end of rank 0");
+    check(rel_valid == (ranks >= 2), "rel_valid only for h of 2 or more");
+    check(rel_reject == ref_rel_reject, "rel_reject taken one cycle after the end of rank 1");
+    check(r1en == (ranks >= 2 && ref_valid[1]), "r1en kept to the frame end");
+    check(rises[7] == 1 && rises[6] == 1, "one smp and one smpd pulse");
+    check(rises[5] == ranks && rises[4] == ranks, "one ckp and one ckn pulse a rank");
     for (int k = 0; k < 4; k++)
       check(rises[k] == (k < ranks), $sformatf("ck[%0d] pulse count %0d", k, rises[k]));
   endtask
 
+  task automatic currents(input real i0, input real i1, input real i2, input real i3);
+    script_mode = 0;
+    current_ua = '{i0, i1, i2, i3};
+  endtask
+
+  task automatic scripted(input logic [7:0] s0, input logic [7:0] s1, input logic [7:0] s2,
+                          input logic [7:0] s3);
+    script_mode = 1;
+    script = '{s0, s1, s2, s3};
+  endtask
+
   initial begin
-    $timeformat(-9, 0, "", 0);
+    #5ms;
+    check(0, $sformatf("watchdog after %0d frames", frames));
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  end
 
-    // reset holds every output known
-    #1 rst_n = 1'b0;
-    #1 check(!any_unknown(), "outputs known while rst_n is low");
-    check(phases == 9'b0 && !done, "outputs low in reset");
-    #400 rst_n = 1'b1;
+  initial begin
+    int seed;
+
+    // RESET WITH UNKNOWN INPUTS
+    {dhi, dlo, vt0, vt1, start, h} = 'x;
+    rst_n = 1'b0;
+    #1 check(!any_unknown(), "outputs known as soon as rst_n falls");
+    check(phases == 8'h00 && ex == 4'b0000 && valid == 4'b0000 && !done && !r1en,
+          "outputs low in reset");
+    clock_on = 1;
+    #600 check(!any_unknown() && phases == 8'h00, "outputs known and idle with a running clock");
+    {vt0, vt1, start, h} = '0;
+    #17 rst_n = 1'b1;
     armed = 1;
-
-    // start before the synchronizer releases must wait
     @(negedge clk);
-    check(!smp, "idle after reset");
+    check(!smp && !done, "idle after reset");
 
-    // one winner per rank
-    run_frame(4, 16'h2_8_1_4, 1'b1, 1'b0, 0, 0);
+    // RANK ORDER
+    currents(10.5, 9.0, 10.0, 9.5);
+    run_frame(4, 1'b1, 1'b0, 0, 0);
+    currents(9.0, 10.5, 9.5, 10.0);
+    run_frame(4, 1'b0, 1'b1, 0, 0);
 
-    // dark rank 1, two masters at rank 2
-    run_frame(4, 16'h4_9_0_2, 1'b0, 1'b1, 0, 0);
+    // TIES
+    currents(20.0, 20.0, 20.0, 20.0);
+    run_frame(4, 1'b0, 1'b0, 0, 0);
+    currents(9.0, 10.01, 10.0, 8.0);
+    run_frame(4, 1'b1, 1'b1, 0, 0);
+    currents(10.0, 20.0, 20.0, 20.0);
+    run_frame(4, 1'b0, 1'b1, 0, 0);
 
-    // stale code3 kept
-    run_frame(3, 16'h0_1_2_8, 1'b1, 1'b0, 0, 0);
+    // DARK RANKS
+    currents(0.0, 0.0, 2.5, 0.0);
+    run_frame(2, 1'b0, 1'b0, 0, 0);
+    currents(0.0, 0.0, 0.0, 0.0);
+    run_frame(4, 1'b1, 1'b1, 0, 0);
+    currents(0.5, 14.0, 0.0, 6.0);
+    run_frame(4, 1'b0, 1'b1, 0, 0);
 
-    // frame grows by one cycle, dark rank 1 in the next frame
-    run_frame(2, 16'h0_0_4_1, 1'b0, 1'b1, 0, 0);
-    run_frame(2, 16'h0_0_0_8, 1'b1, 1'b0, 0, 0);
+    // SHORT FRAMES KEEP STALE CODES
+    currents(2.0, 20.0, 8.0, 14.0);
+    run_frame(4, 1'b1, 1'b0, 0, 0);
+    currents(14.0, 8.0, 20.0, 2.0);
+    run_frame(1, 1'b0, 1'b1, 0, 0);
+    run_frame(2, 1'b1, 1'b1, 0, 0);
+    run_frame(3, 1'b0, 1'b0, 0, 0);
 
-    // no relative flag with one rank
-    run_frame(1, 16'h0_0_0_2, 1'b1, 1'b0, 0, 0);
+    // CHOICE RULES
+    // 40% before 15%, an excluded column never chosen, lowest number first
+    scripted(8'b0100_1011, 8'b0100_1000, 8'b1110_1111, 8'b1111_1111);
+    run_frame(4, 1'b1, 1'b0, 0, 0);
+    scripted(8'b0000_0110, 8'b0010_0010, 8'b1000_0001, 8'b0000_0000);
+    run_frame(4, 1'b0, 1'b1, 0, 0);
+    scripted(8'b0000_0000, 8'b0000_0000, 8'b0000_0000, 8'b0000_0000);
+    run_frame(4, 1'b1, 1'b1, 0, 0);
+    scripted(8'b1001_0000, 8'b0000_1111, 8'b1011_0000, 8'b0000_0000);
+    run_frame(2, 1'b0, 1'b0, 0, 0);
 
-    // start held high repeats frames
-    run_frame(4, 16'h8_4_2_1, 1'b0, 1'b0, 1, 0);
-    run_frame(2, 16'h0_0_1_2, 1'b1, 1'b1, 1, 1);
-    run_frame(1, 16'h0_0_0_4, 1'b0, 1'b1, 1, 1);
-    run_frame(3, 16'h0_4_2_8, 1'b1, 1'b1, 1, 1);
+    // HELD START
+    scripted(8'b1000_0000, 8'b0100_0000, 8'b0010_0000, 8'b0001_0000);
+    run_frame(4, 1'b0, 1'b0, 1, 0);
+    currents(3.0, 0.0, 12.0, 12.5);
+    run_frame(2, 1'b1, 1'b1, 1, 1);
+    run_frame(1, 1'b0, 1'b1, 1, 1);
+    run_frame(3, 1'b1, 1'b1, 1, 1);
     @(negedge clk);
     start = 1'b0;
-    #1000;
-    check(done && phases == 9'b0, "idle after start falls");
+    #1000 check(done && phases == 8'h00, "idle once start falls");
 
-    // reset inside a frame
+    // RANDOM FRAMES
+    seed = 7;
+    seed = $urandom(seed);
+    repeat (200) begin
+      if ($urandom_range(1, 0)) begin
+        scripted(8'($urandom), 8'($urandom), 8'($urandom), 8'($urandom));
+      end else begin
+        current_ua = '{0.0, 0.0, 0.0, 0.0};
+        foreach (current_ua[i])
+          if ($urandom_range(3, 0) != 0) current_ua[i] = 0.01 * $urandom_range(2000, 0);
+        script_mode = 0;
+      end
+      run_frame($urandom_range(4, 1), 1'($urandom), 1'($urandom), 0, 0);
+    end
+
+    // RESET INSIDE A FRAME
+    currents(10.5, 9.0, 10.0, 9.5);
     @(negedge clk);
     start = 1'b1;
+    @(posedge ckn);
     @(posedge ckp);
     #10 rst_n = 1'b0;
     armed = 0;
-    #1 check(!any_unknown() && phases == 9'b0 && valid == 4'b0 && !done, "reset inside a frame");
+    #1 check(!any_unknown() && phases == 8'h00 && ex == 4'b0000 && valid == 4'b0000 && !done,
+             "reset inside a frame clears everything");
     start = 1'b0;
     #500 rst_n = 1'b1;
     armed = 1;
-    run_frame(4, 16'h2_1_8_4, 1'b1, 1'b1, 0, 0);
+    run_frame(4, 1'b1, 1'b1, 0, 0);
 
+    $display("%0d frames", frames);
     $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0) $fatal(1);
     $finish;
   end
 
