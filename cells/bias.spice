@@ -1,3 +1,38 @@
-.subckt bias ibias vbn vcn vcp vcas vdd vss
-xn1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.subckt bias ibias vbn vcn vcp vcas vof vdd vss
+
+* REFERENCE
+rpin ibias vbn sky130_fd_pr__res_generic_m1 w=0.5 l=4 $ pin route to the diode
+xd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the bias unit, 5 uA
+cwn vbn vss 20f $ wire estimate, tails and floor
+
+* PMOS MIRROR
+xu0 pg vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpg pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp1 vcn pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2 vcn pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp3 vcas pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp4 vof pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* NMOS CASCODE LEVEL
+* A poly resistor under a replica of the input cascode puts the input drains at
+* 0.27 V for 10 uA. Its resistance rises at slow_cold, which keeps a 20 uA
+* input drain above 0.2 V there.
+xcnc vcn vcn xn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input cascode at 10 uA
+xrcn xn vss vss sky130_fd_pr__res_high_po w=0.35 l=27 $ 26 kohm
+cwc vcn vss 20f $ wire estimate
+
+* PIXEL CASCODE LEVEL
+xcac vcas vcas xa vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pixel cascode at its 20 uA density
+xrca xa vss vss sky130_fd_pr__res_high_po w=0.35 l=80 $ 0.39 V photodiode bias at 20 uA
+
+* OVERFLOW LEVEL
+* Unselected rows only. A lit node is held near 0.25 V rather than 0 V, so its
+* off select device sees a negative gate drive and leaks less at fast_hot.
+xof vof vof xo vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overflow device at twice its 20 uA density
+xrof xo vss vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 0.2 V
+
+* PMOS CASCODE LEVEL
+xu1 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrcp vdd yp vss sky130_fd_pr__res_high_po w=0.35 l=78 $ 0.38 V source-drain on the memory
+xcpc vcp vcp yp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica of the memory cascode at its 20 uA density
 .ends

@@ -1,0 +1,96 @@
+column front end: pixel, column line and memory
+.include fixtures/column.sp
+
+vdd vdd 0 {vdd}
+.param frame=2.5u
+
+* BIAS
+iref vdd ibias 5u
+xbias ibias vbn vcn vcp vcas vof vdd 0 bias
+
+* PHOTOCURRENT
+* 20, 2, 0, 2, 0, 20 and 20 uA, one frame each. The current steps at the frame
+* edge, so every sample starts from the park level of the frame before.
+iph pd 0 pwl(0 20u 2.499u 20u 2.5u 2u 4.999u 2u 5u 0 7.499u 0 7.5u 2u 9.999u 2u 10u 0 12.499u 0 12.5u 20u)
+
+* ROW AND PHASES
+* Reset r0 and r1 raise smp and smpd, r2 smpd alone, then the output holds.
+xrow 0 0 0 vdd vdd sel sky130_fd_sc_hd__inv_2
+vsmp smpsrc 0 pulse(0 {vdd} 0 1n 1n 249n {frame})
+vsmpd smpdsrc 0 pulse(0 {vdd} 0 1n 1n 374n {frame})
+* exclusion 1 us into the hold of the last frame
+vex exsrc 0 pwl(0 0 16.5u 0 16.501u {vdd} 17.499u {vdd} 17.5u 0)
+xbsmp smpsrc 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2
+xbsmpd smpdsrc 0 0 vdd vdd smpd sky130_fd_sc_hd__buf_2
+xbex exsrc 0 0 vdd vdd ex sky130_fd_sc_hd__buf_2
+
+* COLUMN AND MEMORY
+xcol col pd sel vcas vof vddsel vdd 0 column
+vsel vdd vddsel 0 $ overflow current of the selected pixel
+xmem col out ex smp smpd vcp vdd 0 colmem
+
+* WTA INPUT STAND-IN
+* One cell of the winner-take-all with its own follower and a 20-unit tail,
+* so out sits at the winner-node level of the corner.
+vout out win 0 $ held output current
+xk win vcn d1 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1 d1 vc 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xf vdd win vc 0 sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xt vc vbn 0 0 sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+cwin win 0 30f $ wire and the other followers
+
+.control
+set num_threads=1
+save v(col) v(out) v(vdd) v(xmem.s) v(xmem.n) v(xcol.pdlit) i(vout) i(vsel)
+tran 0.5n 17.5u
+let iout = i(vout)*1e6
+let iovf = i(vsel)*1e9
+
+* SAMPLING LEVEL OF THE LINE
+meas tran col_line_v_20ua find v(col) at=245n
+meas tran col_line_v_2ua find v(col) at=2.745u
+
+* HELD OUTPUT ERROR
+meas tran held_20_first find iout at=2.4u
+meas tran held_2_after20 find iout at=4.9u
+meas tran held_2_afterdark find iout at=9.9u
+meas tran held_20_afterdark find iout at=14.9u
+meas tran held_20_after20 find iout at=16.4u
+let e1 = held_2_after20 - 2
+let e2 = held_2_afterdark - 2
+let e3 = held_20_afterdark - 20
+let e4 = held_20_after20 - 20
+echo "out_error_2ua_after20 = $&e1"
+echo "out_error_2ua_afterdark = $&e2"
+echo "out_error_20ua_afterdark = $&e3"
+echo "out_error_20ua_after20 = $&e4"
+let worst = max(abs(e1), max(abs(e2), max(abs(e3), abs(e4))))
+echo "out_error_ua = $&worst"
+
+* DROOP OVER 1.9 US
+meas tran hold_start_20ua find iout at=12.95u
+meas tran hold_end_20ua find iout at=14.85u
+meas tran hold_start_2ua find iout at=7.95u
+meas tran hold_end_2ua find iout at=9.85u
+let droop20 = hold_end_20ua - hold_start_20ua
+let droop2 = hold_end_2ua - hold_start_2ua
+echo "droop_20ua = $&droop20"
+echo "droop_2ua = $&droop2"
+let droop = max(abs(droop20), abs(droop2))
+echo "droop_ua = $&droop"
+
+* EXCLUSION
+meas tran excluded_ua find iout at=17.3u
+
+* UNSELECTED LIT PIXEL AND OVERFLOW
+meas tran pd_unselected_v min v(xcol.pdlit) from=100n to=17.5u
+meas tran overflow_na max iovf from=100n to=17.5u
+meas tran out_v_20ua find v(out) at=14.9u
+
+* HOLD HEADROOM AT 20 UA
+let vsdm = v(vdd) - v(xmem.s)
+let vsdc = v(xmem.s) - v(xmem.n)
+meas tran memory_vsd_v find vsdm at=14.9u
+meas tran cascode_vsd_v find vsdc at=14.9u
+.endc
+.end
