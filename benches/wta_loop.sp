@@ -1,80 +1,180 @@
-WTA winner loop stability, loop broken between vcs and vcg
+WTA winner loop and rejection pair loops, each broken between vcs and vcg
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 iref vdd ibias 5u
-xbias ibias vbn vcn vcp vcas vdd 0 bias
+xbias ibias vbn vcn vcp vcas vof vdd 0 bias
 
 * HELD COLUMN CURRENTS
-* each memory is a cascoded lvt PMOS whose gate is set by a diode replica
-ir0 pg0 0 20u
-ir1 pg1 0 19.5u
-ir2 pg2 0 10u
-ir3 pg3 0 2u
-xd0 pg0 pg0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xd1 pg1 pg1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xd2 pg2 pg2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xd3 pg3 pg3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs0 ps0 pg0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs1 ps1 pg1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs2 ps2 pg2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs3 ps3 pg3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xc0 in0 vcp ps0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xc1 in1 vcp ps1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xc2 in2 vcp ps2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xc3 in3 vcp ps3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* cascoded lvt PMOS copies of bench-fed diodes stand for the column memories;
+* the last case holds every column dark, so the floor cell is the winner
+ic0 g0 0 2u
+ic1 g1 0 1.5u
+ic2 g2 0 1u
+ic3 g3 0 0.5u
+xh0 g0 in0 vcp vdd held_source
+xh1 g1 in1 vcp vdd held_source
+xh2 g2 in2 vcp vdd held_source
+xh3 g3 in3 vcp vdd held_source
 
 * NODE LOADS
-* steering switch junctions and the exclusion latch input, estimated
+* steering switch junctions, estimated
 cl0 in0 0 15f
 cl1 in1 0 15f
 cl2 in2 0 15f
 cl3 in3 0 15f
 
-* OUTPUT MIRROR DIODE
-xo iwout iwout vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* WTA UNDER TEST
+xwta in0 in1 in2 in3 iwout win0 win1 win2 win3 wg ws vbn vcn vdd 0 wta
+xdec win0 win1 win2 win3 dhi0 dhi1 dhi2 dhi3 dlo0 dlo1 dlo2 dlo3 vbn vdd 0 decide
+xod od iwout vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ output mirror input
+xoc iwout vcp od vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* DEVICE UNDER TEST
-xwta in0 in1 in2 in3 iwout vcg vcs vbn vcn vdd 0 wta
+* REJECTION PARTS
+* The pairs are opened inside reject, so its threshold mirror, flag stage and
+* cascode level are taken from the cell file rather than from the cell.
+.include ../cells/reject.spice
 
-* LOOP BREAK
-* Voltage and current injection at the same point (Middlebrook), because the gates on
-* vcg are not a high impedance against the follower output at the unity-gain frequency.
-vmx vcs nx 0
-vinj ny nx dc 0 ac 1
-iinj 0 ny dc 0 ac 0
-vmy ny vcg 0
+* ABSOLUTE PAIR UNDER TEST
+* ia0 from an output-mirror copy, it0 drawn from its pin by the bench
+xcas vcnr vbn vdd 0 reject_cascode
+ia gi 0 4.5u
+it0 pt0 0 5u
+xha gi ia0 vcp vdd held_source
+xta pt0 ia1 vdd reject_threshold
+xwa ia0 ia1 ag as vbn vcnr vdd 0 wta2
+xfa ia0 ia1 vt0 vbn vdd 0 reject_flag
+
+* RELATIVE PAIR UNDER TEST
+ir0 gr0 0 2.5u
+ir1 gr1 0 0
+it1 pt1 0 2u
+xhr0 gr0 ir0 vcp vdd held_source
+xhr1 gr1 ir1 vcp vdd held_source
+xtr pt1 ir1 vdd reject_threshold
+xwr ir0 ir1 rg rs vbn vcnr vdd 0 wta2
+xfr ir0 ir1 vt1 vbn vdd 0 reject_flag
+
+* FLAG LOADS
+cv0 vt0 0 5f
+cv1 vt1 0 5f
+
+* LOOP BREAKS
+* Voltage and current injected at the same point (Middlebrook), because the
+* gates on vcg are no high impedance against the follower at the crossover.
+vwx ws wx 0
+vwv wy wx dc 0 ac 0
+iwi 0 wy dc 0 ac 0
+vwy wy wg 0
+vax as ax 0
+vav ay ax dc 0 ac 0
+iai 0 ay dc 0 ac 0
+vay ay ag 0
+vrx rs rx 0
+vrv ry rx dc 0 ac 0
+iri 0 ry dc 0 ac 0
+vry ry rg 0
+
+.subckt held_source g out vcp vdd
+xd g g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm s g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xc out vcp s vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+.ends held_source
 
 .control
 set num_threads=1
-let cases = 3
-let win = vector(3)
-let run = vector(3)
-compose win values 2u 20u 22u
-compose run values 1.5u 19.5u 21.5u
-let k = 0
-while k < cases
-  alter ir0 dc = win[k]
-  alter ir1 dc = run[k]
-  alter ir2 dc = run[k] - 1u
-  alter ir3 dc = run[k] - 1.5u
+let pm_min = 180
+let flags_wrong = 0
+
+foreach case 2 20 10 0
+  if $case eq 2
+    alter ic0 dc = 2u
+    alter ic1 dc = 1.5u
+    alter ic2 dc = 1u
+    alter ic3 dc = 0.5u
+    alter ia dc = 4.5u
+    alter ir0 dc = 2.5u
+    alter ir1 dc = 0
+  end
+  if $case eq 20
+    alter ic0 dc = 20u
+    alter ic1 dc = 19.5u
+    alter ic2 dc = 19u
+    alter ic3 dc = 18.5u
+    alter ia dc = 22u
+    alter ir0 dc = 20u
+    alter ir1 dc = 20u
+  end
+  if $case eq 0
+    alter ic0 dc = 0
+    alter ic1 dc = 0
+    alter ic2 dc = 0
+    alter ic3 dc = 0
+    alter ia dc = 5.5u
+    alter ir0 dc = 22u
+    alter ir1 dc = 18.5u
+  end
+  if $case eq 10
+    alter ic0 dc = 10u
+    alter ic1 dc = 9.5u
+    alter ic2 dc = 9u
+    alter ic3 dc = 8.5u
+    alter ia dc = 5.5u
+    alter ir0 dc = 22u
+    alter ir1 dc = 18.5u
+  end
+
   op
-  alter vinj acmag = 1
-  alter iinj acmag = 0
-  ac dec 40 10 10g
-  let tv = -v(vcs)/v(vcg)
-  set first = $curplot
-  alter vinj acmag = 0
-  alter iinj acmag = 1
-  ac dec 40 10 10g
-  let ti = -i(vmx)/i(vmy)
-  let tl = (ti * {$first}.tv - 1)/(ti + {$first}.tv + 2)
-  let mag = abs(tl)
-  let phase = 180/pi*cph(tl)
-  meas ac ugf when mag = 1 fall = 1
-  meas ac phu find phase at = ugf
-  print real(tl[0]) mag[0] phase[0] ugf phu
-  let k = k + 1
+  let half = 0.5 * v(vdd)
+  let node_a = max(v(ia0), v(ia1))
+  let node_r = max(v(ir0), v(ir1))
+  echo "rejection_node_v_abs_$case = $&node_a"
+  echo "rejection_node_v_rel_$case = $&node_r"
+  if $case eq 2
+    let good = (v(vt0) gt half) * (v(vt1) lt half)
+  end
+  if $case eq 20
+    let good = (v(vt0) lt half) * (v(vt1) gt half)
+  end
+  if $case eq 10
+    let good = (v(vt0) lt half) * (v(vt1) lt half)
+  end
+  if $case eq 0
+    let good = (v(vt0) lt half) * (v(vt1) lt half)
+  end
+  set current = $curplot
+  setplot const
+  let flags_wrong = flags_wrong + 1 - {$current}.good
+  setplot $current
+
+  foreach loop w a r
+    alter v{$loop}v acmag = 1
+    alter i{$loop}i acmag = 0
+    ac dec 20 1k 10g
+    let tv = -v({$loop}x)/v({$loop}y)
+    set first = $curplot
+    alter v{$loop}v acmag = 0
+    alter i{$loop}i acmag = 1
+    ac dec 20 1k 10g
+    let ti = -i(v{$loop}x)/i(v{$loop}y)
+    let tl = (ti * {$first}.tv - 1) / (ti + {$first}.tv + 2)
+    let mag = abs(tl)
+    let phase = 180 / pi * cph(tl)
+    let dc_gain = real(tl[0])
+    meas ac ugf when mag = 1 fall = 1
+    meas ac phu find phase at = ugf
+    let pm = 180 + phu
+    alter i{$loop}i acmag = 0
+    echo "loop_gain_{$loop}_$case = $&dc_gain"
+    echo "phase_margin_{$loop}_$case = $&pm"
+    set current = $curplot
+    setplot const
+    let pm_min = min(pm_min, {$current}.pm)
+    setplot $current
+  end
 end
+echo "phase_margin_deg = $&pm_min"
+let x = 1 - (flags_wrong gt 0)
+echo "flags_correct = $&x"
 .endc
 .end

@@ -59,6 +59,10 @@ xip n smpdb col m sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58
 xon n on out vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 50 mV at 20 uA, slow_cold
 xop n onb out n sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdump n dump vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* An excluded column's WTA input is pulled to ground. Left floating, the node
+* of the winner just excluded discharges only through its own input device,
+* and a 2 uA runner-up then takes over 300 ns to win.
+xclr out dump vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 cwo out vss 10f $ wire estimate
 
 * PARK

@@ -1,4 +1,4 @@
-.subckt wta in0 in1 in2 in3 iwout vcg vcs vbn vcn vdd vss
+.subckt wta in0 in1 in2 in3 iwout win0 win1 win2 win3 vcg vcs vbn vcn vdd vss
 
 * INPUT TRANSISTORS
 * W/L 16/2: gm/Id near 11 at 10 uA, sigma(Vt) 0.6 mV for the ranking budget
@@ -14,17 +14,31 @@ xk2 in2 vcn d2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps
 xk3 in3 vcn d3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * FOLLOWERS
-* native W/L 4/0.5 puts a 20 uA winner near 0.98 V at slow_cold
-xf0 vdd in0 vcs vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xf1 vdd in1 vcs vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xf2 vdd in2 vcs vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xf3 vdd in3 vcs vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Wide native devices in weak inversion set the second pole of the winner loop.
+* L 0.55 rather than 0.5 lifts the winner node at fast_hot, where a lower node
+* takes the input cascode out of saturation and spoils the winner copy.
+xf0 s0 in0 vcs vss sky130_fd_pr__nfet_03v3_nvt w=48 l=0.55 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xf1 s1 in1 vcs vss sky130_fd_pr__nfet_03v3_nvt w=48 l=0.55 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xf2 s2 in2 vcs vss sky130_fd_pr__nfet_03v3_nvt w=48 l=0.55 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xf3 s3 in3 vcs vss sky130_fd_pr__nfet_03v3_nvt w=48 l=0.55 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* FOLLOWER CURRENT SENSE
+* A wide diode at low current density leaves the follower about 0.2 V of
+* drain headroom at slow_cold. The copy scales the sense 1:8 for decide.
+xs0 s0 s0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xs1 s1 s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xs2 s2 s2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xs3 s3 s3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xc0 win0 s0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xc1 win1 s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xc2 win2 s2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xc3 win3 s3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * FLOOR CELL
 * about 1.3 uA, so a frame of dark columns is won here and no column node rises
 xm4 d4 vcg vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xk4 floor vcn d4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xf4 vdd floor vcs vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf4 vdd floor vcs vss sky130_fd_pr__nfet_03v3_nvt w=48 l=0.55 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xn4 fgate vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one fifth of the bias unit
 xp4 fgate fgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xq4 floor fgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -35,8 +49,16 @@ xm5 d5 vcg vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=
 xk5 iwout vcn d5 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * TAIL
-* 20 bias units, near 120 uA
-xt vcs vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xt vcs vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 bias units
+
+* WINNER NODE CAPACITORS
+* 0.3 pF a node holds the loop's crossover under the follower pole at fast_hot.
+* More would slow re-resolution after an exclusion.
+xq0 in0 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xq1 in1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xq2 in2 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xq3 in3 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xq4 floor vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ the floor's own loop needs the same pole
 
 * WIRE ESTIMATES
 cw0 in0 vss 10f

@@ -1,0 +1,66 @@
+accuracy: ranked outputs against their inputs, 2 to 20 uA
+
+* Five frames with h = 4, each starting at the clock rise t_n = 1 us + 3 us n;
+* photocurrents change 0.4 us before a frame. Outputs are read 2.8 us into the
+* frame, just before the next reset.
+*   frame  columns (uA)              ranked outputs (uA)
+*   0      2    20   8    14         20   14   8    2
+*   1      14   8    20   2          20   14   8    2
+*   2      20   0    2    8          20   8    2    (dark, not read)
+*   3      10.5 2    10   9.5        10.5 10   9.5  2
+*   4      10.5 9.0  10.0 9.5        10.5 10   9.5  9.0
+* Column 2 steps from 20 to 2 uA into frame 2, and column 1 from dark to
+* 2 uA into frame 3.
+.param it0_ua = 5 it1_ua = 2
+ipd0 pd0 0 pwl(0 2u 3.6u 2u 3.61u 14u 6.6u 14u 6.61u 20u 9.6u 20u 9.61u 10.5u 12.6u 10.5u 12.61u 10.5u)
+ipd1 pd1 0 pwl(0 20u 3.6u 20u 3.61u 8u 6.6u 8u 6.61u 0u 9.6u 0u 9.61u 2u 12.6u 2u 12.61u 9.0u)
+ipd2 pd2 0 pwl(0 8u 3.6u 8u 3.61u 20u 6.6u 20u 6.61u 2u 9.6u 2u 9.61u 10u 12.6u 10u 12.61u 10.0u)
+ipd3 pd3 0 pwl(0 14u 3.6u 14u 3.61u 2u 6.6u 2u 6.61u 8u 9.6u 8u 9.61u 9.5u 12.6u 9.5u 12.61u 9.5u)
+
+vrst rst_in 0 pwl(0 0 300n 0 302n {vdd})
+vstart start_in 0 pwl(0 0 0.9u 0 0.902u {vdd} 1.1u {vdd} 1.102u 0 3.9u 0 3.902u {vdd} 4.1u {vdd} 4.102u 0
++ 6.9u 0 6.902u {vdd} 7.1u {vdd} 7.102u 0 9.9u 0 9.902u {vdd} 10.1u {vdd} 10.102u 0
++ 12.9u 0 12.902u {vdd} 13.1u {vdd} 13.102u 0)
+vh1 h1_in 0 {vdd}
+vh0 h0_in 0 {vdd}
+
+.include fixtures/testbed.sp
+
+.control
+set num_threads=1
+save i(vr0) i(vr1) i(vr2) i(vr3)
+tran 5n 15.9u
+
+let expected_ua = vector(20)
+compose expected_ua values 20 14 8 2  20 14 8 2  20 8 2 0  10.5 10 9.5 2  10.5 10 9.5 9.0
+
+let error_ua = 0
+let frame = 0
+while frame lt 5
+  let t_read = 1u + 3u*frame + 2.8u
+  meas tran i0 find i(vr0) at=t_read
+  meas tran i1 find i(vr1) at=t_read
+  meas tran i2 find i(vr2) at=t_read
+  meas tran i3 find i(vr3) at=t_read
+  let out_ua = vector(4)
+  let out_ua[0] = i0*1e6
+  let out_ua[1] = i1*1e6
+  let out_ua[2] = i2*1e6
+  let out_ua[3] = i3*1e6
+  let rank = 0
+  while rank lt 4
+    let expected = expected_ua[4*frame + rank]
+    if expected gt 0
+      let error = abs(out_ua[rank] - expected)
+      if error gt error_ua
+        let error_ua = error
+      end
+    end
+    let rank = rank + 1
+  end
+  echo "frame $&frame out_ua $&out_ua"
+  let frame = frame + 1
+end
+echo "error_ua = $&error_ua"
+.endc
+.end

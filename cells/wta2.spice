@@ -1,0 +1,30 @@
+.subckt wta2 in0 in1 vcg vcs vbn vcn vdd vss
+
+* INPUT TRANSISTORS
+* W/L 6/5 lowers gm/Id against the main WTA at about the same area, so the loop
+* needs less node capacitance and the flag resolves a 0.5 uA step within 250 ns.
+xm0 d0 vcg vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm1 d1 vcg vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* INPUT CASCODES
+xk0 in0 vcn d0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xk1 in1 vcn d1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* FOLLOWERS
+* same devices as the main WTA's followers
+xf0 vdd in0 vcs vss sky130_fd_pr__nfet_03v3_nvt w=48 l=0.55 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xf1 vdd in1 vcs vss sky130_fd_pr__nfet_03v3_nvt w=48 l=0.55 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* TAIL
+xt vcs vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ 30 bias units, phase margin at fast_hot
+
+* WINNER NODE CAPACITORS
+xq0 in0 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xq1 in1 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+
+* WIRE ESTIMATES
+cw0 in0 vss 10f
+cw1 in1 vss 10f
+cwg vcg vss 10f
+cws vcs vss 10f
+.ends

@@ -7,3 +7,9 @@ Each entry gives the failure, its cause and the fix.
 The first `outmirror` took its diode gate below an input cascode biased from a fixed `vcp`. Whenever the diode's Vsg was small the cascode sat in triode, so the diode and the copies worked at different Vsd, and at fast_hot the held outputs read 0.12 to 0.46 uA high. No fixed `vcp` kept both devices saturated from 2 to 20 uA at every corner. A plain diode with a self-cascode pair in each copy was tried next and still read 0.65 uA high at fast_hot and 20 uA, because the diode's Vsd (its Vsg, 0.3 V in weak inversion) and the copies' (half the supply) differ by up to 0.7 V.
 
 The fix drives the input cascode gate from a native follower of the diode gate, about 0.2 V down, so the saturation window moves with the diode's Vsg, and each rank samples that cascode gate together with the mirror gate. Every copy's lower device then holds the diode's own Vsd. The cell's `vcp` port was replaced by `vbn`, which biases the follower. The `outmirror_stage` bench now reads 0.010 and 0.028 uA at tt, 0.005 and 0.001 uA at slow_cold, and 0.046 and 0.125 uA at fast_hot, at 2 and 20 uA (schematic).
+
+## Slow and ringing re-resolution at 2 uA
+
+In the first channel runs the last rank of a frame with a 2 uA column read 1.34 uA, and `accuracy` missed its row (0.66 uA at tt). After the previous winner was excluded, the WTA took about 300 ns to settle, longer than the 250 ns before the output holds. Two faults added up. The floor cell had no capacitor on its node while each column node carries 0.3 pF, so the floor won first, and its own loop, never opened by the loop bench, rang with a period near 16 ns. Meanwhile the excluded winner's node discharged only through its own input device.
+
+The floor node now has the same 0.3 pF as the column nodes, and `wta_loop` opens the loop with every column dark (floor winner, 76 to 81 deg). Each `colmem` pulls its WTA input to ground while it is excluded. The 2 uA column now wins within about 160 ns, and `accuracy` reads 0.066 uA at tt (schematic).
