@@ -32,7 +32,7 @@ vh0 h0_in 0 {vdd}
 .control
 set num_threads=1
 save vdd abs_reject rel_reject rel_valid done
-tran 5n 18.2u
+tran 5n 18.5u
 
 let expected_abs = vector(7)
 compose expected_abs values 1 0 0 0 0 0 1
@@ -44,7 +44,7 @@ let correct = 1
 let wrong = 0
 let frame = 0
 while frame lt 7
-  let t_read = 1u + 2.5u*frame + 2.0u
+  let t_read = 1u + 2.5u*frame + 2.3u
   meas tran va find v(abs_reject) at=t_read
   meas tran vr find v(rel_reject) at=t_read
   meas tran vv find v(rel_valid) at=t_read

@@ -58,8 +58,11 @@ xt1 iwout ck1 ck1b g1 vdd vss outmirror_track
 xu1 vsh ck1 ck1b h1 vdd vss outmirror_track
 xo1 g1 h1 iout1 vdd vss outmirror_copy
 xr1 g1 h1 r1d vdd vss outmirror_copy
-xr1on ir1 r1enb r1d vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA at under 50 mV
-xr1off vss r1en r1d vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Low-threshold halves, because ir1 sits near 1.1 V at slow_cold, where a
+* standard pfet gated to ground barely conducts.
+xr1onp ir1 r1enb r1d vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr1onn ir1 r1en r1d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1off r1d r1enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwr1 r1d vss 5f $ wire estimate
 
 * RANKS 2 AND 3

@@ -40,8 +40,9 @@ module ermine_seq (
 
   // FRAME COUNTER
   // Cycle 0 holds r0 and r1, cycle 1 holds r2 and r3, and rank k takes cycles
-  // 2 + 2k (h0, h1) and 3 + 2k (h2, h3). With h = 2 a spare cycle follows
-  // rank 1, since vt1 is taken one cycle after r1en.
+  // 2 + 2k (h0, h1) and 3 + 2k (h2, h3). vt1 is taken two cycles after r1en,
+  // because the relative compare needs about 350 ns at slow_cold to settle once
+  // the rank-1 copy joins it; with h = 2 two spare cycles follow rank 1.
   logic       busy;
   logic [3:0] cycle;
   logic [1:0] ranks;
@@ -52,7 +53,7 @@ module ermine_seq (
   logic [3:0] next_cycle;
   logic [1:0] next_ranks;
 
-  assign last_cycle = (ranks == 2'd1) ? 4'd6 : {1'b0, ranks, 1'b1} + 4'd2;
+  assign last_cycle = (ranks == 2'd1) ? 4'd7 : {1'b0, ranks, 1'b1} + 4'd2;
   assign accept     = !busy && start;
   assign frame_end  = busy && cycle == last_cycle;
 
@@ -97,7 +98,9 @@ module ermine_seq (
   // PHASES
   // Each phase is a rising-edge flop that opens it and a falling-edge flop
   // that closes it; only one of the two changes at any edge, so no output
-  // glitches.
+  // glitches. ck[k] is held by its rising-edge flop alone for the whole of
+  // h0 and h1, so the output mirror tracks for 250 ns and holds as ckn rises,
+  // still 125 ns before ex can change.
   logic       smpd_open;
   logic       ckp_open;
   logic       ckn_open;
@@ -136,7 +139,7 @@ module ermine_seq (
   assign smpd = smpd_open & ~smpd_shut;
   assign ckp  = ckp_open & ~ckp_shut;
   assign ckn  = ckn_open & ~ckn_shut;
-  assign ck   = ck_open & ~{4{ckp_shut}};
+  assign ck   = ck_open;
 
   // WINNER CHOICE
   // dhi and dlo are taken at the edge that raises ckn; any free column above
@@ -211,7 +214,7 @@ module ermine_seq (
       end
       if (busy && cycle == 4'd3) abs_reject <= vt0;
       if (busy && cycle == 4'd5) r1en <= valid[1];
-      if (busy && cycle == 4'd6 && ranks != 2'd0) begin
+      if (busy && cycle == 4'd7 && ranks != 2'd0) begin
         rel_reject <= vt1;
         rel_valid  <= 1'b1;
       end

@@ -69,7 +69,7 @@ module seq_directed_tb;
     if (armed) begin
       check(!(ckp && ckn), "ckp overlaps ckn");
       check(!(smpd && (ckp || ckn)), "smpd overlaps a rank phase");
-      check((ck == 4'b0000) == !ckp && $countones(ck) <= 1, "ck without ckp");
+      check(!(ckp && ck == 4'b0000) && !(ckn && ck != 4'b0000) && $countones(ck) <= 1, "ck out of step with ckp or ckn");
     end
   end
 
@@ -132,7 +132,7 @@ module seq_directed_tb;
   // EXPECTED PHASES
   // Half-cycle j counts from the rise of r0.
   function automatic int frame_cycles(input int ranks);
-    return (ranks == 2) ? 7 : 2 + 2 * ranks;
+    return (ranks == 2) ? 8 : 2 + 2 * ranks;
   endfunction
 
   function automatic logic [7:0] expected_phases(input int j, input int ranks);
@@ -141,7 +141,10 @@ module seq_directed_tb;
     logic [7:0] p = 8'h00;
     p[7] = c == 0;
     p[6] = c == 0 || (c == 1 && high);
-    if (high && c >= 2 && c % 2 == 0 && (c - 2) / 2 < ranks) p[5:0] = {2'b10, 4'(1 << ((c - 2) / 2))};
+    if (c >= 2 && c % 2 == 0 && (c - 2) / 2 < ranks) begin
+      p[3:0] = 4'(1 << ((c - 2) / 2));
+      p[5] = high;
+    end
     if (high && c >= 3 && c % 2 == 1 && (c - 3) / 2 < ranks) p[4] = 1'b1;
     return p;
   endfunction
@@ -225,7 +228,7 @@ module seq_directed_tb;
           wait_until(t0 + 6 * CYCLE - 20);
           check(!r1en, "r1en low before the end of rank 1");
           #40 check(r1en == ref_valid[1], "r1en follows the rank-1 capture at the end of rank 1");
-          wait_until(t0 + 7 * CYCLE - 30);
+          wait_until(t0 + 8 * CYCLE - 30);
           vt1 = rel_in;
           #60 vt1 = !rel_in;
         end
@@ -248,7 +251,7 @@ module seq_directed_tb;
     check(ex == excluded, $sformatf("ex %b held after the frame, expected %b", ex, excluded));
     check(abs_reject == abs_in, "abs_reject taken at the end of rank 0");
     check(rel_valid == (ranks >= 2), "rel_valid only for h of 2 or more");
-    check(rel_reject == ref_rel_reject, "rel_reject taken one cycle after the end of rank 1");
+    check(rel_reject == ref_rel_reject, "rel_reject taken two cycles after the end of rank 1");
     check(r1en == (ranks >= 2 && ref_valid[1]), "r1en kept to the frame end");
     check(rises[7] == 1 && rises[6] == 1, "one smp and one smpd pulse");
     check(rises[5] == ranks && rises[4] == ranks, "one ckp and one ckn pulse a rank");
