@@ -144,3 +144,13 @@ that is not built yet is listed in ``signoff/pending``.
      - high
      - See ``outmirror`` and its stage bench.
      - ``outmirror_stage`` at 2 and 20 uA at every corner; ``accuracy``
+
+A second reading of the plan raised five cases that the table already holds: a near tie setting two exclusions in
+one ``ckn`` (R14), a lit unselected pixel feeding the column line (R15), wrong codes at 0.5 uA spacing passing every
+row (R16), the floor current raising the relative flag for a lone peak (R17) and the rejection loops without a
+stability check (R18). Each is covered by the test named in its row.
+
+Simulation of the first whole channel found two more faults, kept in ``doc/failures.md``: the floor cell's loop had
+no node capacitor and rang, and it was not opened by the loop bench (``wta_loop`` now opens it with every column
+dark); and the output and relative-flag windows were shorter than the WTA's settling at slow_cold (the sequencer now
+tracks through h0 and h1 and takes ``vt1`` two cycles after ``r1en``).

@@ -33,16 +33,24 @@ A lateral-inhibition winner-take-all (WTA) finds the largest held column current
 
 ## Results
 
-Every figure comes from `signoff run signoff/ermine.toml` on the schematic (no layout is drawn yet). Rows not met yet are listed in `signoff/pending`, which CI prints.
+Every figure below comes from `signoff run signoff/ermine.toml` on the schematic, with junction areas and estimated wire loads; no layout is drawn yet. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 105 C). Rows not met yet are listed in `signoff/pending`, which CI prints.
 
-| Row | Limit | Figure | Source |
-|---|---|---|---|
-| function_tt | reset plus four ranks correct at 4 MHz, tt | not measured yet | |
-| rank_mismatch | 38 of 40 samples, slow_cold | not measured yet | |
-| output_accuracy | 0.6 uA | not measured yet | |
-| flags | correct | not measured yet | |
-| supply_power | 2 mW | not measured yet | |
-| wta_stability | 45 deg | not measured yet | |
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| function_tt, function | reset plus four ranks correct at 4 MHz | met | met | met | `channel` |
+| rank_mismatch | 38 of 40 samples | | 40 of 40 | | `rank_op` |
+| output_accuracy | 0.6 uA | 0.066 uA | 0.085 uA | 0.161 uA | `accuracy` |
+| flags | both flags correct | met | met | met | `flags` |
+| supply_power | 2 mW | 1.89 mW | | | `power` |
+| wta_stability | 45 deg | 50.7 deg | 55.0 deg | 48.3 deg | `wta_loop` |
+| function_1v5 (stretch) | correct at 1.5 V | met | met | met | `channel` |
+| rank_mismatch_fine (stretch) | 38 of 40 at 0.25 uA | | 26 of 40 | | `rank_op` |
+
+The model, the logic bench, its reset test and the sequencer's flow are not built yet, so `model_agreement`, `logic_bench`, `logic_reset`, `logic_slack` and `logic_route` stand in the pending list.
+
+## Phases
+
+The sequencer runs on both edges of a 4 MHz clock, so each phase is one 125 ns half-cycle. A frame is a reset of two cycles (r0 and r1 sample, r2 holds the gate with the input on, r3 turns the input off and the output on) followed by two cycles a rank. In rank k, `ck[k]` tracks the winner through h0 and h1 and holds as `ckn` rises in h2. The decisions are registered at that edge, one column is chosen (the lowest-numbered above the high threshold, else the lowest above the low one), and its `ex` rises at the fall of `ckn`. `vt0` is taken at the end of rank 0. `r1en` rises at the end of rank 1 if rank 1 captured a winner, and `vt1` is taken two cycles later, so a frame with h = 2 takes eight cycles.
 
 ## Use
 

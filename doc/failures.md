@@ -13,3 +13,11 @@ The fix drives the input cascode gate from a native follower of the diode gate, 
 In the first channel runs the last rank of a frame with a 2 uA column read 1.34 uA, and `accuracy` missed its row (0.66 uA at tt). After the previous winner was excluded, the WTA took about 300 ns to settle, longer than the 250 ns before the output holds. Two faults added up. The floor cell had no capacitor on its node while each column node carries 0.3 pF, so the floor won first, and its own loop, never opened by the loop bench, rang with a period near 16 ns. Meanwhile the excluded winner's node discharged only through its own input device.
 
 The floor node now has the same 0.3 pF as the column nodes, and `wta_loop` opens the loop with every column dark (floor winner, 76 to 81 deg). Each `colmem` pulls its WTA input to ground while it is excluded. The 2 uA column now wins within about 160 ns, and `accuracy` reads 0.066 uA at tt (schematic).
+
+## Outputs held before the WTA settled at slow_cold
+
+With the phases of the plan, rank k's output tracked only during h0, which ends 250 ns after the exclusion of the previous winner. At slow_cold a 2 uA runner-up needs about 215 ns to win (the node swings 0.77 V on about 0.45 pF), so the output mirror was still slewing when it held, and `accuracy` read 0.53 uA at slow_cold. The sequencer now holds `ck[k]` through h0 and h1 and drops it as `ckn` rises. The output then has 375 ns after the exclusion, the WTA still changes only at the fall of `ckn`, and `accuracy` reads 0.085 uA at slow_cold (schematic).
+
+## Relative flag wrong at slow_cold
+
+Two faults. The switch that joins the rank-1 copy to the relative compare was a standard pfet gated to ground, and the `ir1` node sits near 1.1 V at slow_cold, so it barely conducted. It is now a low-threshold transmission gate, with an nfet dump. Second, once the copy joins, the relative WTA must move its node about 1 V with a net current of only the 0.5 uA test margin, which took 350 ns at slow_cold against the 250 ns that the sequencer allowed. `vt1` is now registered two cycles after `r1en`, so an h = 2 frame takes eight cycles (2.0 us). `flags` is met at all three corners (schematic).
