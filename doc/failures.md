@@ -16,7 +16,7 @@ The floor node now has the same 0.3 pF as the column nodes, and `wta_loop` opens
 
 ## Outputs held before the WTA settled at slow_cold
 
-With the phases of the plan, rank k's output tracked only during h0, which ends 250 ns after the exclusion of the previous winner. At slow_cold a 2 uA runner-up needs about 215 ns to win (the node swings 0.77 V on about 0.45 pF), so the output mirror was still slewing when it held, and `accuracy` read 0.53 uA at slow_cold. The sequencer now holds `ck[k]` through h0 and h1 and drops it as `ckn` rises. The output then has 375 ns after the exclusion, the WTA still changes only at the fall of `ckn`, and `accuracy` reads 0.085 uA at slow_cold (schematic).
+With the first phase table, rank k's output tracked only during h0, which ends 250 ns after the exclusion of the previous winner. At slow_cold a 2 uA runner-up needs about 215 ns to win (the node swings 0.77 V on about 0.45 pF), so the output mirror was still slewing when it held, and `accuracy` read 0.53 uA at slow_cold. The sequencer now holds `ck[k]` through h0 and h1 and drops it as `ckn` rises. The output then has 375 ns after the exclusion, the WTA still changes only at the fall of `ckn`, and `accuracy` reads 0.085 uA at slow_cold (schematic).
 
 ## Relative flag wrong at slow_cold
 
