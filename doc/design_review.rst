@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it, working cases by hand from the kit's
-model files. A second round followed the first simulations of ``wta`` and ``outmirror``, and a third read the
-first cells. The table keeps each finding, the fix taken and the test or run that covers it. A test named here
+Before design work the plan was read against the specification, with concrete cases worked by hand from the
+kit's model files. A second round followed the first simulations of ``wta`` and ``outmirror``, and a third
+covered the first cells. The table keeps each finding, the fix taken and the test or run that covers it. A test named here
 that is not built yet is listed in ``signoff/pending``.
 
 .. list-table::
