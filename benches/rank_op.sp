@@ -74,7 +74,8 @@ xdecb sb0 sb1 sb2 sb3 dhib0 dhib1 dhib2 dhib3 dlob0 dlob1 dlob2 dlob3 vbn vdd 0 
 xoutb iwb 0 0 0 0 ob0 ob1 ob2 ob3 ab0 rb0 rb1 0 vbn vdd 0 outmirror
 
 * OUTPUT-MIRROR LOADS
-* Outputs held at half the supply; the copies hold whatever their gates start at.
+* Every copy, the rejection copies included, drives a readout model at half the
+* supply; the copies hold whatever their gates start at.
 vhalf half 0 {vdd/2}
 xloa0 oa0 half 0 readout
 xloa1 oa1 half 0 readout
@@ -84,12 +85,12 @@ xlob0 ob0 half 0 readout
 xlob1 ob1 half 0 readout
 xlob2 ob2 half 0 readout
 xlob3 ob3 half 0 readout
-ralimit aa0 half 1k
-rrlimit ra0 half 1k
-rr1limit ra1 half 1k
-rablimit ab0 half 1k
-rrblimit rb0 half 1k
-rr1blimit rb1 half 1k
+xlaa aa0 half 0 readout
+xlar0 ra0 half 0 readout
+xlar1 ra1 half 0 readout
+xlba ab0 half 0 readout
+xlbr0 rb0 half 0 readout
+xlbr1 rb1 half 0 readout
 
 * DECISION THRESHOLD REPLICA
 * The 40% threshold of decide, rebuilt from its replica tail, read for the margin.
