@@ -29,6 +29,14 @@ xcol col pd sel vcas vof vddsel vdd 0 column
 vsel vdd vddsel 0 $ overflow current of the selected pixel
 xmem col out ex smp smpd vcp vdd 0 colmem
 
+* WIRE ESTIMATES
+* colmem is drawn inside rank_core, so its own wire loads live here
+cwms xmem.s 0 5f
+cwmn xmem.n 0 10f
+cwmg xmem.g 0 10f
+cwmm xmem.m 0 5f
+cwmo out 0 10f
+
 * WTA INPUT STAND-IN
 * One cell of the winner-take-all with its own follower and a 20-unit tail,
 * so out sits at the winner-node level of the corner.

@@ -31,6 +31,16 @@ xoc iwout vcp od vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.
 xwta in0 in1 in2 in3 iwout win0 win1 win2 win3 vc vc vbn vcn vdd 0 wta
 xdec win0 win1 win2 win3 dhi0 dhi1 dhi2 dhi3 dlo0 dlo1 dlo2 dlo3 vbn vdd 0 decide
 
+* WIRE ESTIMATES
+* wta is drawn inside rank_core, so its own wire loads live here
+cww0 in0 0 10f
+cww1 in1 0 10f
+cww2 in2 0 10f
+cww3 in3 0 10f
+cww4 xwta.floor 0 5f
+cwwg vc 0 20f
+cwws vc 0 15f
+
 * SEQUENCER INPUT LOADS
 cd0 dhi0 0 5f
 cd1 dhi1 0 5f

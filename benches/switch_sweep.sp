@@ -15,6 +15,14 @@ xmem col out ex smp smpd vcp vdd 0 colmem
 iph col 0 dc 2u
 rout out 0 sky130_fd_pr__res_generic_m1 w=0.5 l=4
 
+* WIRE ESTIMATES
+* colmem is drawn inside rank_core, so its own wire loads live here
+cwms xmem.s 0 5f
+cwmn xmem.n 0 10f
+cwmg xmem.g 0 10f
+cwmm xmem.m 0 5f
+cwmo out 0 10f
+
 * OUTPUT SWITCH COPY
 * Same devices and well tie as the output switch, 10 mV across it, swept over
 * the input node levels of the winner-take-all, 0.2 to 1.1 V.

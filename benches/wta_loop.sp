@@ -30,6 +30,16 @@ xdec win0 win1 win2 win3 dhi0 dhi1 dhi2 dhi3 dlo0 dlo1 dlo2 dlo3 vbn vdd 0 decid
 xod od iwout vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ output mirror input
 xoc iwout vcp od vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
+* WIRE ESTIMATES
+* wta is drawn inside rank_core, so its own wire loads live here
+cww0 in0 0 10f
+cww1 in1 0 10f
+cww2 in2 0 10f
+cww3 in3 0 10f
+cww4 xwta.floor 0 5f
+cwwg wg 0 20f
+cwws ws 0 15f
+
 * REJECTION PARTS
 * The pairs are opened inside reject, so its threshold mirror, flag stage and
 * cascode level are taken from the cell file rather than from the cell.

@@ -24,8 +24,6 @@ xdmp2 dump exb dumpm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487
 * MEMORY AND CASCODE
 xm s g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ L 4: a 2 uA sample keeps its current when the drain moves 0.2 V at fast_hot
 xc n vcp s vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ four times the bias replica
-cws s vss 5f $ wire estimate
-cwn n vss 10f $ wire estimate
 
 * HOLD NODE
 * The PMOS halves of the gate switch sit in an n-well tied to the hold node.
@@ -36,7 +34,6 @@ xgp g smpb m g sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.
 xgdn g smpb g vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy, half width
 xgdp g smp g g sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy, half width
 xch g vdd sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 $ 0.32 pF at cap low
-cwg g vss 10f $ wire estimate
 
 * GUARD
 * The gate switch is split in two. While holding, the middle node follows the
@@ -46,7 +43,6 @@ xmn m smp n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 xmp m smpb n m sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xkn m smpb col vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkp m smp col m sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-cwm m vss 5f $ wire estimate
 
 * INPUT SWITCH
 * The inner, input and guard PMOS wells sit on m. A well on n would be
@@ -63,7 +59,6 @@ xdump n dump vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * of the winner just excluded discharges only through its own input device,
 * and a 2 uA runner-up then takes over 300 ns to win.
 xclr out dump vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-cwo out vss 10f $ wire estimate
 
 * PARK
 * While the memory holds, a half-width copy of the memory transistor carries

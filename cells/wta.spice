@@ -60,12 +60,4 @@ xq2 in2 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xq3 in3 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xq4 floor vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ the floor's own loop needs the same pole
 
-* WIRE ESTIMATES
-cw0 in0 vss 10f
-cw1 in1 vss 10f
-cw2 in2 vss 10f
-cw3 in3 vss 10f
-cw4 floor vss 5f
-cwg vcg vss 20f
-cws vcs vss 15f
 .ends
