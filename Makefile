@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build rtl-test signoff test channel pending clean
+.PHONY: all build rtl-test signoff test channel crossings pending clean
 
 all: build
 
@@ -30,6 +30,10 @@ test: rtl-test signoff pending
 # MAIN JOB: ONE FRAME OF THE CHANNEL AT TYPICAL
 channel: build
 	$(SIGNOFF) sim signoff/ermine.toml channel --corner tt
+
+# CROSSED CORNERS, OUTSIDE CI
+crossings: build
+	sh crossings/run.sh
 
 clean:
 	rm -rf build

@@ -1,0 +1,348 @@
+# Coordinates are Magic internal units of 5 nm (snap internal).
+
+namespace eval wta {
+    variable x0 0
+    variable y0 0
+    variable nets {vss vdd vcg vcs vbn vcn in0 in1 in2 in3 iwout win0 win1 win2 win3 \
+        floor fgate d0 d1 d2 d3 d4 d5 s0 s1 s2 s3}
+    variable ports {in0 in1 in2 in3 iwout win0 win1 win2 win3 vcg vcs vbn vcn vdd vss}
+    variable tracks {}
+    variable vias {}
+    variable right 0
+    variable count 0
+}
+
+# PAINT
+proc wta::area {x1 y1 x2 y2} {
+    variable x0
+    variable y0
+    box [expr {$x0 + $x1}] [expr {$y0 + $y1}] [expr {$x0 + $x2}] [expr {$y0 + $y2}]
+}
+
+proc wta::rect {layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc wta::square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# contacts, painted after all metal
+proc wta::via {kind x y} {
+    variable vias
+    lappend vias [list $kind $x $y]
+}
+
+proc wta::paint_vias {} {
+    variable vias
+    foreach v $vias {
+        lassign $v kind x y
+        switch $kind {
+            mcon { square metal1 $x $y 29; square mcon $x $y 17 }
+            via1 { square metal1 $x $y 38; square metal2 $x $y 38; square via1 $x $y 26 }
+            via2 { square metal2 $x $y 45; square metal3 $x $y 45; square via2 $x $y 28 }
+            via3 { square metal3 $x $y 50; square metal4 $x $y 50; square via3 $x $y 32 }
+        }
+    }
+}
+
+proc wta::trunk_x {net} {
+    variable nets
+    return [expr {200 + 200 * [lsearch -exact $nets $net]}]
+}
+
+# kit device by its fixed box's lower-left corner
+proc wta::place {dev params x y} {
+    variable count
+    variable right
+    set name wta_device[incr count]
+    # gencell edits the selected device, if any, in place of making one
+    select clear
+    area $x $y $x $y
+    magic::gencell sky130::$dev $name {*}$params
+    lassign [cellname property [instance list celldef $name] FIXED_BBOX] fxl fyl fxh fyh
+    set right [expr {max($right, $x + $fxh - $fxl)}]
+    return [list $fxl $fyl $fxh $fyh]
+}
+
+# DEVICES
+# A segment is one kit device of two-finger units (source, drain, source) that
+# share their source strips. Each unit is {gate drain}.
+proc wta::segment {dev w l source bulk units x y} {
+    set nf [expr {2 * [llength $units]}]
+    lassign [place $dev [list w $w l $l nf $nf guard 1 topc 0 botc 1] $x $y] fxl fyl fxh fyh
+    set ox [expr {$x - $fxl}]
+    set oy [expr {$y - $fyl}]
+    # strip and gate pad offsets read from generated cells
+    switch $dev {
+        sky130_fd_pr__nfet_01v8     { set top_gap 95;  set pad_gap 32 }
+        sky130_fd_pr__nfet_03v3_nvt { set top_gap 131; set pad_gap 32 }
+        sky130_fd_pr__pfet_01v8_lvt { set top_gap 95;  set pad_gap 41 }
+    }
+    set pitch [expr {round($l * 200) + 58}]
+    set strip_top [expr {$oy + $fyh - $top_gap}]
+    set strip_bottom [expr {$strip_top - round($w * 200)}]
+    set strip_mid [expr {($strip_top + $strip_bottom) / 2}]
+    set pad_top [expr {$strip_bottom - $pad_gap}]
+    set up {}
+    set down {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set cx [expr {$ox + ($k - $nf / 2) * $pitch}]
+        if {$k % 2 == 0} {
+            set net $source
+        } else {
+            set net [lindex $units [expr {$k / 2}] 1]
+        }
+        lappend up [list $cx $strip_mid $net]
+    }
+    # unit gate pads joined, taken down under the drain
+    for {set u 0} {$u < [llength $units]} {incr u} {
+        set cx [expr {$ox + (2 * $u + 1 - $nf / 2) * $pitch}]
+        rect metal1 [expr {$cx - $pitch + 33}] [expr {$pad_top - 46}] \
+            [expr {$cx + $pitch - 33}] $pad_top
+        lappend down [list $cx [expr {$pad_top - 23}] [lindex $units $u 0]]
+    }
+    # guard ring tied on its left side
+    set gx [expr {$ox + $fxl}]
+    via mcon $gx $oy
+    lappend up [list $gx $oy $bulk]
+    return [list $up $down [expr {$oy + $fyh}] [expr {$ox + $fxh}]]
+}
+
+# TRACKS
+# one metal2 track a net, stubs on metal1 or metal3
+proc wta::band {requests nets base direction layer} {
+    variable tracks
+    if {$layer eq "metal1"} {
+        set kind via1
+        set half 23
+    } else {
+        set kind via2
+        set half 50
+    }
+    set i 0
+    foreach net $nets {
+        set ty [expr {$base + $direction * (150 + 200 * $i)}]
+        set xmax 0
+        foreach r $requests {
+            lassign $r rx ry rnet
+            if {$rnet ne $net} continue
+            rect $layer [expr {$rx - $half}] [expr {min($ry, $ty)}] \
+                [expr {$rx + $half}] [expr {max($ry, $ty)}]
+            via $kind $rx $ty
+            set xmax [expr {max($xmax, $rx + 50)}]
+        }
+        lappend tracks [list $net $ty $xmax]
+        incr i
+    }
+    return [expr {$base + $direction * (200 * $i + 100)}]
+}
+
+proc wta::nets_of {requests} {
+    set nets {}
+    foreach r $requests {
+        if {[lindex $r 2] ni $nets} { lappend nets [lindex $r 2] }
+    }
+    return $nets
+}
+
+# ROWS
+# gate tracks, segments, strip tracks
+proc wta::row {segments x y} {
+    set gates {}
+    foreach seg $segments {
+        foreach unit [lindex $seg 5] {
+            if {[lindex $unit 0] ni $gates} { lappend gates [lindex $unit 0] }
+        }
+    }
+    set device_y [expr {$y + 200 * [llength $gates] + 300}]
+    set up {}
+    set down {}
+    set top $device_y
+    foreach seg $segments {
+        lassign $seg dev w l source bulk units
+        lassign [segment $dev $w $l $source $bulk $units $x $device_y] u d t r
+        lappend up {*}$u
+        lappend down {*}$d
+        set top [expr {max($top, $t)}]
+        set x [expr {$r + 400}]
+    }
+    band $down $gates [expr {$device_y - 100}] -1 metal1
+    return [band $up [nets_of $up] [expr {$top + 100}] 1 metal1]
+}
+
+# CAPACITORS
+# Top plates reach metal3 through metal4 and a via3 2 um above the bottom
+# plate, clear of the plate's spacing to unrelated metal3.
+proc wta::capacitors {top_nets x y} {
+    set up {}
+    set down {}
+    set plate_y [expr {$y + 450}]
+    foreach net $top_nets {
+        lassign [place sky130_fd_pr__cap_mim_m3_1 {w 12 l 12} $x $plate_y] fxl fyl
+        # the bottom plate reaches 1386 either side of the origin, past the fixed box
+        set ox [expr {$x - $fxl}]
+        set oy [expr {$plate_y - $fyl}]
+        set plate_x [expr {$ox - 146}]
+        set via_y [expr {$oy + 1240 + 400}]
+        rect metal4 [expr {$plate_x - 50}] [expr {$oy + 1000}] [expr {$plate_x + 50}] $via_y
+        via via3 $plate_x $via_y
+        lappend up [list $plate_x $via_y $net]
+        lappend down [list $ox [expr {$oy - 1240}] vss]
+        set x [expr {$ox + 2 * 1386 + 600 + $fxl}]
+    }
+    set wta::right [expr {max($wta::right, $ox + 1386)}]
+    band $down {vss} [expr {$plate_y - 100}] -1 metal3
+    return [band $up $top_nets [expr {$plate_y + 2480 + 500}] 1 metal3]
+}
+
+# TRUNKS AND RAILS
+proc wta::trunks {top} {
+    variable tracks
+    variable nets
+    variable ports
+    variable right
+    set rail 600
+    set height [expr {$top + 300 + $rail}]
+    rect metal2 0 0 $right $rail
+    rect metal2 0 [expr {$height - $rail}] $right $height
+    foreach net $nets {
+        set tx [trunk_x $net]
+        set low {}
+        set high {}
+        foreach t $tracks {
+            lassign $t tnet ty xmax
+            if {$tnet ne $net} continue
+            rect metal2 [expr {$tx - 45}] [expr {$ty - 50}] $xmax [expr {$ty + 50}]
+            via via2 $tx $ty
+            if {$low eq "" || $ty < $low} { set low $ty }
+            if {$high eq "" || $ty > $high} { set high $ty }
+        }
+        if {$net eq "vss"} {
+            set low 100
+            foreach ry {150 450} { via via2 $tx $ry }
+        }
+        if {$net eq "vdd"} {
+            foreach ry {150 450} { via via2 $tx [expr {$height - $ry}] }
+        }
+        if {$net in $ports} { set high [expr {$height - 100}] }
+        rect metal3 [expr {$tx - 50}] [expr {$low - 50}] [expr {$tx + 50}] [expr {$high + 50}]
+    }
+    return $height
+}
+
+# PORTS
+# signals at the top edge, supplies on the rails
+proc wta::label_ports {height} {
+    variable ports
+    foreach net $ports {
+        switch $net {
+            vss { area 100 100 500 500; set layer metal2 }
+            vdd { area 100 [expr {$height - 500}] 500 [expr {$height - 100}]; set layer metal2 }
+            default {
+                set tx [trunk_x $net]
+                area [expr {$tx - 50}] [expr {$height - 100}] [expr {$tx + 50}] $height
+                set layer metal3
+            }
+        }
+        label $net FreeSans 0.1 0 0 0 c $layer
+        port make
+    }
+}
+
+# COMMON CENTROID
+# The right half of row r is the left half of the row opposite it about the
+# array centre, reversed, so every device's units are symmetric about that centre.
+proc wta::centroid {halves} {
+    set rows {}
+    set n [llength $halves]
+    for {set r 0} {$r < $n} {incr r} {
+        lappend rows [concat [lindex $halves $r] [lreverse [lindex $halves [expr {$n - 1 - $r}]]]]
+    }
+    return $rows
+}
+
+proc draw_wta {x y} {
+    set snap_mode [snap list]
+    snap internal
+    # made in memory first, so that no .mag of the same name is read
+    cellname create rank_core_wta
+    load rank_core_wta
+    set wta::x0 [expr {round($x * 200)}]
+    set wta::y0 [expr {round($y * 200)}]
+    set wta::tracks {}
+    set wta::vias {}
+    set wta::right 0
+    set wta::count 0
+    set left [expr {200 * [llength $wta::nets] + 600}]
+    set nmos sky130_fd_pr__nfet_01v8
+    set native sky130_fd_pr__nfet_03v3_nvt
+    set pmos sky130_fd_pr__pfet_01v8_lvt
+    set dummy {vss vss}
+
+    # INPUT TRANSISTORS AND WINNER COPY
+    # units of W 4 L 2, four a device, two rows with a dummy at each end
+    set top 800
+    foreach order [wta::centroid {{0 1 2 3 4 5} {5 4 3 2 1 0}}] {
+        set units [list $dummy]
+        foreach i $order { lappend units [list vcg d$i] }
+        lappend units $dummy
+        set top [wta::row [list [list $nmos 2 2 vss vss $units]] $left $top]
+    }
+
+    # CASCODES, TAIL AND FLOOR BIAS
+    set segments {}
+    foreach drain {in0 in1 in2 in3 floor iwout} i {0 1 2 3 4 5} {
+        lappend segments [list $nmos 4 0.5 d$i vss [list [list vcn $drain]]]
+    }
+    lappend segments [list $nmos 10 2 vss vss {{vbn vcs} {vbn vcs}}]
+    lappend segments [list $nmos 1 10 vss vss {{vbn fgate}}]
+    set top [wta::row $segments $left [expr {$top + 300}]]
+
+    # FOLLOWERS
+    # units of W 12, four a device; the sources are vcs, so the dummies stand apart
+    set gates {in0 in1 in2 in3 floor}
+    set drains {s0 s1 s2 s3 vdd}
+    foreach order [wta::centroid {{0 1 2 3 4} {4 3 2 1 0}}] {
+        set units {}
+        foreach i $order { lappend units [list [lindex $gates $i] [lindex $drains $i]] }
+        set segments [list [list $native 6 0.55 vss vss [list $dummy]]]
+        lappend segments [list $native 6 0.55 vcs vss $units]
+        lappend segments [list $native 6 0.55 vss vss [list $dummy]]
+        set top [wta::row $segments $left [expr {$top + 300}]]
+    }
+
+    # FOLLOWER SENSE AND COPIES
+    # units of W 5: a diode has sixteen and its copy two, for the 1:8 scale
+    set halves {}
+    for {set r 0} {$r < 4} {incr r} {
+        set half {}
+        foreach k {0 copy 1 2 3 3 2 1 0} {
+            if {$k eq "copy"} {
+                lappend half [list s$r win$r]
+            } else {
+                set i [expr {($r + $k) % 4}]
+                lappend half [list s$i s$i]
+            }
+        }
+        lappend halves $half
+    }
+    set pdummy {vdd vdd}
+    foreach units [wta::centroid $halves] r {0 1 2 3} {
+        set segments [list [list $pmos 2.5 0.5 vdd vdd [concat [list $pdummy] $units [list $pdummy]]]]
+        if {$r == 3} {
+            lappend segments [list $pmos 1 2 vdd vdd {{fgate fgate} {fgate floor}}]
+        }
+        set top [wta::row $segments $left [expr {$top + 300}]]
+    }
+
+    # WINNER NODE CAPACITORS
+    set top [wta::capacitors {in0 in1 in2 in3 floor} $left [expr {$top + 300}]]
+
+    set height [wta::trunks $top]
+    wta::paint_vias
+    wta::label_ports $height
+    select clear
+    snap $snap_mode
+}
