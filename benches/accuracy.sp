@@ -2,20 +2,21 @@ accuracy: ranked outputs against their inputs, 2 to 20 uA
 
 * Five frames with h = 4, each starting at the clock rise t_n = 1 us + 3 us n;
 * photocurrents change 0.4 us before a frame. Outputs are read 2.8 us into the
-* frame, just before the next reset.
+* frame, just before the next reset. Each rank's output differs by at least
+* 1 uA from the frame before, so a stale output cannot pass.
 *   frame  columns (uA)              ranked outputs (uA)
-*   0      2    20   8    14         20   14   8    2
-*   1      14   8    20   2          20   14   8    2
-*   2      20   0    2    8          20   8    2    (dark, not read)
-*   3      10.5 2    10   9.5        10.5 10   9.5  2
+*   0      2    19   8    14         19   14   8    2
+*   1      15   7    20   3          20   15   7    3
+*   2      18   0    2    8          18   8    2    (dark, not read)
+*   3      12.5 2    12   11.5       12.5 12   11.5 2
 *   4      10.5 9.0  10.0 9.5        10.5 10   9.5  9.0
 * Column 2 steps from 20 to 2 uA into frame 2, and column 1 from dark to
 * 2 uA into frame 3.
 .param it0_ua = 5 it1_ua = 2
-ipd0 pd0 0 pwl(0 2u 3.6u 2u 3.61u 14u 6.6u 14u 6.61u 20u 9.6u 20u 9.61u 10.5u 12.6u 10.5u 12.61u 10.5u)
-ipd1 pd1 0 pwl(0 20u 3.6u 20u 3.61u 8u 6.6u 8u 6.61u 0u 9.6u 0u 9.61u 2u 12.6u 2u 12.61u 9.0u)
-ipd2 pd2 0 pwl(0 8u 3.6u 8u 3.61u 20u 6.6u 20u 6.61u 2u 9.6u 2u 9.61u 10u 12.6u 10u 12.61u 10.0u)
-ipd3 pd3 0 pwl(0 14u 3.6u 14u 3.61u 2u 6.6u 2u 6.61u 8u 9.6u 8u 9.61u 9.5u 12.6u 9.5u 12.61u 9.5u)
+ipd0 pd0 0 pwl(0 2u 3.6u 2u 3.61u 15u 6.6u 15u 6.61u 18u 9.6u 18u 9.61u 12.5u 12.6u 12.5u 12.61u 10.5u)
+ipd1 pd1 0 pwl(0 19u 3.6u 19u 3.61u 7u 6.6u 7u 6.61u 0u 9.6u 0u 9.61u 2u 12.6u 2u 12.61u 9.0u)
+ipd2 pd2 0 pwl(0 8u 3.6u 8u 3.61u 20u 6.6u 20u 6.61u 2u 9.6u 2u 9.61u 12u 12.6u 12u 12.61u 10.0u)
+ipd3 pd3 0 pwl(0 14u 3.6u 14u 3.61u 3u 6.6u 3u 6.61u 8u 9.6u 8u 9.61u 11.5u 12.6u 11.5u 12.61u 9.5u)
 
 vrst rst_in 0 pwl(0 0 300n 0 302n {vdd})
 vstart start_in 0 pwl(0 0 0.9u 0 0.902u {vdd} 1.1u {vdd} 1.102u 0 3.9u 0 3.902u {vdd} 4.1u {vdd} 4.102u 0
@@ -32,16 +33,24 @@ save i(vr0) i(vr1) i(vr2) i(vr3)
 tran 5n 15.9u
 
 let expected_ua = vector(20)
-compose expected_ua values 20 14 8 2  20 14 8 2  20 8 2 0  10.5 10 9.5 2  10.5 10 9.5 9.0
+compose expected_ua values 19 14 8 2  20 15 7 3  18 8 2 0  12.5 12 11.5 2  10.5 10 9.5 9.0
 
-let error_ua = 0
+* The figure starts failed and is set only when all 20 reads succeed. Every
+* value is cleared before its meas, because a failed meas keeps the old one.
+let worst = 0
+let reads_ok = 0
 let frame = 0
 while frame lt 5
   let t_read = 1u + 3u*frame + 2.8u
+  let i0 = -1
+  let i1 = -1
+  let i2 = -1
+  let i3 = -1
   meas tran i0 find i(vr0) at=t_read
   meas tran i1 find i(vr1) at=t_read
   meas tran i2 find i(vr2) at=t_read
   meas tran i3 find i(vr3) at=t_read
+  let reads_ok = reads_ok + (i0 gt -0.5) + (i1 gt -0.5) + (i2 gt -0.5) + (i3 gt -0.5)
   let out_ua = vector(4)
   let out_ua[0] = i0*1e6
   let out_ua[1] = i1*1e6
@@ -52,8 +61,8 @@ while frame lt 5
     let expected = expected_ua[4*frame + rank]
     if expected gt 0
       let error = abs(out_ua[rank] - expected)
-      if error gt error_ua
-        let error_ua = error
+      if error gt worst
+        let worst = error
       end
     end
     let rank = rank + 1
@@ -61,6 +70,11 @@ while frame lt 5
   echo "frame $&frame out_ua $&out_ua"
   let frame = frame + 1
 end
+let error_ua = 1e3
+if reads_ok eq 20
+  let error_ua = worst
+end
+echo "reads_ok = $&reads_ok"
 echo "error_ua = $&error_ua"
 .endc
 .end

@@ -113,6 +113,12 @@ foreach level 2 10 20
       echo "margin_winner_pct_$level = $&over"
       echo "margin_runner_pct_$level = $&under"
       echo "winner_node_v_$level = $&node"
+      let ratio = 8 * winner / @m.xwta.xt.msky130_fd_pr__nfet_01v8[id]
+      let share_hi = 100 * 0.4 * replica / winner
+      let share_lo = 100 * 0.15 * replica / winner
+      echo "copy_ratio_$level = $&ratio"
+      echo "threshold_hi_share_pct_$level = $&share_hi"
+      echo "threshold_lo_share_pct_$level = $&share_lo"
     end
     set case = $curplot
     setplot const

@@ -39,15 +39,22 @@ compose expected_abs values 1 0 0 0 0 0 1
 let expected_rel = vector(7)
 compose expected_rel values 0 0 1 0 1 0 0
 
+* The verdict starts failed and is set only when all 21 reads succeed. Every
+* value is cleared before its meas, because a failed meas keeps the old one.
 let half = 0.5*v(vdd)[0]
-let correct = 1
+let correct = 0
 let wrong = 0
+let reads_ok = 0
 let frame = 0
 while frame lt 7
   let t_read = 1u + 2.5u*frame + 2.3u
+  let va = -1
+  let vr = -1
+  let vv = -1
   meas tran va find v(abs_reject) at=t_read
   meas tran vr find v(rel_reject) at=t_read
   meas tran vv find v(rel_valid) at=t_read
+  let reads_ok = reads_ok + (va gt -0.5) + (vr gt -0.5) + (vv gt -0.5)
   let abs_flag = va gt half
   let rel_flag = vr gt half
   let rel_ok = vv gt half
@@ -63,9 +70,12 @@ while frame lt 7
   echo "frame $&frame abs_reject $&abs_flag rel_reject $&rel_flag rel_valid $&rel_ok"
   let frame = frame + 1
 end
-if wrong gt 0
-  let correct = 0
+if reads_ok eq 21
+  if wrong eq 0
+    let correct = 1
+  end
 end
+echo "reads_ok = $&reads_ok"
 echo "wrong_flags = $&wrong"
 echo "correct = $&correct"
 .endc

@@ -37,6 +37,8 @@ xlc ir1 half vss readout
 
 .control
 set num_threads=1
+let worst = 0
+let levels_read = 0
 foreach level 2e-6 20e-6
   alter iin dc = $level
   tran 1n 1.3u
@@ -51,6 +53,16 @@ foreach level 2e-6 20e-6
     echo "error_20u_ua = $&error"
     echo "iwout_20u_v = $&node"
   end
+  set current = $curplot
+  setplot const
+  let worst = max(worst, abs({$current}.error))
+  let levels_read = levels_read + 1
+  setplot $current
 end
+let error_ua = 1e3
+if levels_read eq 2
+  let error_ua = worst
+end
+echo "error_ua = $&error_ua"
 .endc
 .end

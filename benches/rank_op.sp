@@ -4,9 +4,10 @@ rank_op: ranking by successive exclusion, two column orders
 * (10.5 9.0 10.0 9.5 uA at the default), order b holds k = 0 3 1 2. Each
 * order has its own columns, core, decide and output-mirror load, so every
 * sample draws mismatch for both. The memories sample from 0.1 to 0.35 us and
-* the input opens at 0.475 us. The bench then excludes the expected winners
-* one at a time (1.0, 1.5 and 2.0 us) and reads the settled decisions before
-* each step.
+* the input opens at 0.475 us. The bench keeps the sequencer's rank period:
+* decisions are read where the sequencer registers them, at the rise of ckn
+* (0.85, 1.35, 1.85 and 2.35 us), and the expected winner is excluded at the
+* fall of ckn, 125 ns later.
 .param base = 9.0 spacing = 0.5
 
 vdd vdd 0 {vdd}
@@ -22,14 +23,14 @@ xrow vdd 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2
 
 * EXCLUSIONS
 * order a excludes columns 0, 2, 3; order b excludes 1, 3, 2
-vexa0 exa0_in 0 pwl(0 0 1.0u 0 1.001u {vdd})
+vexa0 exa0_in 0 pwl(0 0 0.975u 0 0.976u {vdd})
 vexa1 exa1_in 0 0
-vexa2 exa2_in 0 pwl(0 0 1.5u 0 1.501u {vdd})
-vexa3 exa3_in 0 pwl(0 0 2.0u 0 2.001u {vdd})
+vexa2 exa2_in 0 pwl(0 0 1.475u 0 1.476u {vdd})
+vexa3 exa3_in 0 pwl(0 0 1.975u 0 1.976u {vdd})
 vexb0 exb0_in 0 0
-vexb1 exb1_in 0 pwl(0 0 1.0u 0 1.001u {vdd})
-vexb2 exb2_in 0 pwl(0 0 2.0u 0 2.001u {vdd})
-vexb3 exb3_in 0 pwl(0 0 1.5u 0 1.501u {vdd})
+vexb1 exb1_in 0 pwl(0 0 0.975u 0 0.976u {vdd})
+vexb2 exb2_in 0 pwl(0 0 1.975u 0 1.976u {vdd})
+vexb3 exb3_in 0 pwl(0 0 1.475u 0 1.476u {vdd})
 xbexa0 exa0_in 0 0 vdd vdd exa0 sky130_fd_sc_hd__buf_2
 xbexa1 exa1_in 0 0 vdd vdd exa1 sky130_fd_sc_hd__buf_2
 xbexa2 exa2_in 0 0 vdd vdd exa2 sky130_fd_sc_hd__buf_2
@@ -92,27 +93,25 @@ xlba ab0 half 0 readout
 xlbr0 rb0 half 0 readout
 xlbr1 rb1 half 0 readout
 
-* DECISION THRESHOLD REPLICA
-* The 40% threshold of decide, rebuilt from its replica tail, read for the margin.
-xthn tg vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xthd tg tg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xthc th tg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vth th half 0
-
 .include fixtures/column.sp
 .include fixtures/readout.sp
 
 .control
 set num_threads=1
-save vdd dhia0 dhia1 dhia2 dhia3 dhib0 dhib1 dhib2 dhib3 exa0 exa2 exa3 exb1 exb2 exb3
-+ i(vsa0) i(vsa1) i(vsa2) i(vsa3) i(vsb0) i(vsb1) i(vsb2) i(vsb3) i(vth)
-tran 2n 2.5u
+save vdd dhia0 dhia1 dhia2 dhia3 dhib0 dhib1 dhib2 dhib3
++ i(vsa0) i(vsa1) i(vsa2) i(vsa3) i(vsb0) i(vsb1) i(vsb2) i(vsb3)
++ @m.xdeca.xr.msky130_fd_pr__nfet_01v8[id] @m.xdecb.xr.msky130_fd_pr__nfet_01v8[id]
+tran 2n 2.4u
 
+* The verdict starts failed and is set only when all 32 reads succeed. Every
+* value is cleared before its meas, because a failed meas keeps the old one.
 let half = 0.5*v(vdd)[0]
-let ranked = 1
-let margin_ua = 1e3
+let ranked = 0
+let wrong = 0
+let reads_ok = 0
+let worst_margin = 1e3
 let reads = vector(4)
-compose reads values 0.95u 1.45u 1.95u 2.45u
+compose reads values 0.85u 1.35u 1.85u 2.35u
 
 * expected winner at each read
 let win_a = vector(4)
@@ -125,8 +124,9 @@ foreach order a b
   let step = 0
   while step lt 4
     let t = reads[step]
-    meas tran threshold find i(vth) at=t
-    let threshold = threshold*1e6
+    let replica = -1
+    meas tran replica find @m.xdec{$order}.xr.msky130_fd_pr__nfet_01v8[id] at=t
+    let threshold = 0.4*replica*1e6
     if order_index eq 0
       let expected = win_a[step]
     else
@@ -134,7 +134,8 @@ foreach order a b
     end
     let column = 0
     while column lt 4
-      let mark = 0
+      let level = -1
+      let sense = -1
       if column eq 0
         meas tran level find v(dhi{$order}0) at=t
         meas tran sense find i(vs{$order}0) at=t
@@ -150,6 +151,13 @@ foreach order a b
       if column eq 3
         meas tran level find v(dhi{$order}3) at=t
         meas tran sense find i(vs{$order}3) at=t
+      end
+      if replica gt 0
+        if level gt -0.5
+          if sense gt -0.5
+            let reads_ok = reads_ok + 1
+          end
+        end
       end
       let sense_ua = sense*1e6
       let excluded = 0
@@ -168,18 +176,18 @@ foreach order a b
       end
       if column eq expected
         if level lt half
-          let ranked = 0
+          let wrong = wrong + 1
         end
         let margin = sense_ua - threshold
       else
         if level gt half
-          let ranked = 0
+          let wrong = wrong + 1
         end
         let margin = threshold - sense_ua
       end
       if excluded eq 0
-        if margin lt margin_ua
-          let margin_ua = margin
+        if margin lt worst_margin
+          let worst_margin = margin
         end
       end
       let column = column + 1
@@ -189,23 +197,34 @@ foreach order a b
   let order_index = order_index + 1
 end
 
+let margin_ua = -1e3
+if reads_ok eq 32
+  let margin_ua = worst_margin
+  if wrong eq 0
+    let ranked = 1
+  end
+end
+echo "reads_ok = $&reads_ok"
 echo "margin_ua = $&margin_ua"
 echo "ranked = $&ranked"
 
 * RE-RESOLUTION AFTER EACH EXCLUSION
-* Time in each step of order a during which the next winner's decision is
-* still low, counted on a 1 ns grid; a step that never resolves counts whole.
-linearize vdd exa0 dhia1 dhia2 dhia3
+* Time after each exclusion of order a during which the next winner's decision
+* is still low, up to the next read, on a 1 ns grid; a step that never
+* resolves counts whole. A run that stopped early reads as never resolved.
+linearize vdd dhia1 dhia2 dhia3
 let grid = time[1] - time[0]
 let half = 0.5*v(vdd)[0]
-let wait1 = (time gt 1.0e-6)*(time lt 1.45e-6)*(v(dhia2) lt half)
-let wait2 = (time gt 1.5e-6)*(time lt 1.95e-6)*(v(dhia3) lt half)
-let wait3 = (time gt 2.0e-6)*(time lt 2.45e-6)*(v(dhia1) lt half)
-let resolve1 = mean(wait1)*length(wait1)*grid
-let resolve2 = mean(wait2)*length(wait2)*grid
-let resolve3 = mean(wait3)*length(wait3)*grid
-let resolve_ns = max(resolve1, max(resolve2, resolve3))*1e9
-
+let resolve_ns = 1e3
+if time[length(time) - 1] gt 2.35e-6
+  let wait1 = (time gt 0.975e-6)*(time lt 1.35e-6)*(v(dhia2) lt half)
+  let wait2 = (time gt 1.475e-6)*(time lt 1.85e-6)*(v(dhia3) lt half)
+  let wait3 = (time gt 1.975e-6)*(time lt 2.35e-6)*(v(dhia1) lt half)
+  let resolve1 = mean(wait1)*length(wait1)*grid
+  let resolve2 = mean(wait2)*length(wait2)*grid
+  let resolve3 = mean(wait3)*length(wait3)*grid
+  let resolve_ns = max(resolve1, max(resolve2, resolve3))*1e9
+end
 echo "resolve_ns = $&resolve_ns"
 .endc
 .end

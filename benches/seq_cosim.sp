@@ -11,7 +11,8 @@ xclk2 clk_b 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 
 * CONTROL
 * Frame A (h = 4) starts at 850 ns and ends at 3350 ns; frame B (h = 2) runs
-* from 3600 ns to 5350 ns, since start is held over the idle cycle.
+* from 3600 ns to 5600 ns, since start is held over the idle cycle. An h = 2
+* frame is eight cycles, as vt1 is taken two cycles after r1en.
 vrst rst_src 0 pwl(0 0 300n 0 302n {vdd})
 vstart start_src 0 pwl(0 0 700n 0 702n {vdd} 3700n {vdd} 3702n 0)
 vh1 h1_src 0 pwl(0 {vdd} 3450n {vdd} 3452n 0)
@@ -44,9 +45,9 @@ xbdlo3 dlo3_src 0 0 vdd vdd dlo3 sky130_fd_sc_hd__buf_2
 
 * FLAGS
 * vt0 is right only around 1850 ns (end of rank 0 in frame A); vt1 is wrong
-* until 2500 ns in frame A and high around 5350 ns in frame B.
+* until 2500 ns in frame A and high around 5600 ns in frame B.
 vvt0 vt0_src 0 pwl(0 0 1700n 0 1702n {vdd} 2000n {vdd} 2002n 0)
-vvt1 vt1_src 0 pwl(0 0 1000n 0 1002n {vdd} 2500n {vdd} 2502n 0 5200n 0 5202n {vdd} 5500n {vdd} 5502n 0)
+vvt1 vt1_src 0 pwl(0 0 1000n 0 1002n {vdd} 2500n {vdd} 2502n 0 5450n 0 5452n {vdd} 5750n {vdd} 5752n 0)
 xbvt0 vt0_src 0 0 vdd vdd vt0 sky130_fd_sc_hd__buf_2
 xbvt1 vt1_src 0 0 vdd vdd vt1 sky130_fd_sc_hd__buf_2
 
@@ -77,7 +78,7 @@ set num_threads=1
 save vdd clk smp smpd ckp ckn ck0 ck1 ck2 ck3 ex0 ex1 ex2 ex3 r1en
 + code0_1 code0_0 code1_1 code1_0 code2_1 code2_0 code3_1 code3_0
 + valid0 valid1 valid2 valid3 abs_reject rel_reject rel_valid done
-tran 1n 5700n
+tran 1n 5900n
 linearize
 let half = 0.5*v(vdd)[0]
 let last = length(time) - 1
@@ -124,7 +125,7 @@ let gap_ns = (ckn_rise - ckp_fall)*1e9
 * RESULTS
 * read 100 ns after done in frame A and 150 ns after done in frame B
 let ta = 3450
-let tb = 5500
+let tb = 5750
 let codes_a = 1000*(2*(v(code0_1)[ta] gt half) + (v(code0_0)[ta] gt half)) + 100*(2*(v(code1_1)[ta] gt half) + (v(code1_0)[ta] gt half)) + 10*(2*(v(code2_1)[ta] gt half) + (v(code2_0)[ta] gt half)) + 2*(v(code3_1)[ta] gt half) + (v(code3_0)[ta] gt half)
 let codes_b = 1000*(2*(v(code0_1)[tb] gt half) + (v(code0_0)[tb] gt half)) + 100*(2*(v(code1_1)[tb] gt half) + (v(code1_0)[tb] gt half)) + 10*(2*(v(code2_1)[tb] gt half) + (v(code2_0)[tb] gt half)) + 2*(v(code3_1)[tb] gt half) + (v(code3_0)[tb] gt half)
 let valid_a = (v(valid0)[ta] gt half) + 2*(v(valid1)[ta] gt half) + 4*(v(valid2)[ta] gt half) + 8*(v(valid3)[ta] gt half)
@@ -145,7 +146,7 @@ compose seen values $&ckn_pulses $&ckp_pulses $&smp_pulses $&ck0_pulses $&ck3_pu
 if vecmax(abs(seen - counts)) gt 0.5
   let ok = 0
 end
-if abs(frame_a_ns - 2500) gt 5 or abs(frame_b_ns - 1750) gt 5
+if abs(frame_a_ns - 2500) gt 5 or abs(frame_b_ns - 2000) gt 5
   let ok = 0
 end
 if abs(ckn_width_ns - 125) gt 5 or abs(gap_ns - 125) gt 5

@@ -74,8 +74,11 @@ let input_switch_ron_kohm = vecmax(rinput)
 echo "gate_level_low = $&gate_level_low"
 echo "gate_level_high = $&gate_level_high"
 echo "gate_switch_overdrive_v = $&gate_switch_overdrive_v"
+set ov_gate = "$&gate_switch_overdrive_v"
 echo "inner_switch_overdrive_v = $&inner_switch_overdrive_v"
+set ov_inner = "$&inner_switch_overdrive_v"
 echo "input_switch_overdrive_v = $&input_switch_overdrive_v"
+set ov_input = "$&input_switch_overdrive_v"
 echo "gate_switch_ron_kohm = $&gate_switch_ron_kohm"
 echo "inner_switch_ron_kohm = $&inner_switch_ron_kohm"
 echo "input_switch_ron_kohm = $&input_switch_ron_kohm"
@@ -93,6 +96,7 @@ let rout = 10/abs(i(vdrop))*1e-3
 let output_switch_overdrive_v = vecmin(ovout)
 let output_switch_ron_kohm = vecmax(rout)*1e-3
 echo "output_switch_overdrive_v = $&output_switch_overdrive_v"
+set ov_output = "$&output_switch_overdrive_v"
 echo "output_switch_ron_kohm = $&output_switch_ron_kohm"
 
 * GUARD SWITCH
@@ -103,5 +107,14 @@ let ovkp = abs(@m.xkp.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xkp.msky130_fd
 let ovguard = (ovkn gt ovkp)*ovkn + (ovkn le ovkp)*ovkp
 let guard_switch_overdrive_v = vecmin(ovguard)
 echo "guard_switch_overdrive_v = $&guard_switch_overdrive_v"
+set ov_guard = "$&guard_switch_overdrive_v"
+
+* LOWEST OVERDRIVE OF ALL SWITCHES
+* The figures live in different plots, so they are carried as variables.
+let lowest = min($ov_gate, $ov_inner)
+let lowest = min(lowest, $ov_input)
+let lowest = min(lowest, $ov_output)
+let lowest = min(lowest, $ov_guard)
+echo "overdrive_min_v = $&lowest"
 .endc
 .end

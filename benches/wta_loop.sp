@@ -93,8 +93,12 @@ xc out vcp s vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 p
 
 .control
 set num_threads=1
+* Verdicts start failed: a margin counts only when its crossing was found, and
+* the figures are printed only when every loop of every case was read.
 let pm_min = 180
+let loops_read = 0
 let flags_wrong = 0
+let flags_read = 0
 
 foreach case 2 20 10 0
   if $case eq 2
@@ -155,6 +159,7 @@ foreach case 2 20 10 0
   set current = $curplot
   setplot const
   let flags_wrong = flags_wrong + 1 - {$current}.good
+  let flags_read = flags_read + 1
   setplot $current
 
   foreach loop w a r
@@ -171,20 +176,32 @@ foreach case 2 20 10 0
     let mag = abs(tl)
     let phase = 180 / pi * cph(tl)
     let dc_gain = real(tl[0])
+    let ugf = -1
+    let phu = 1e3
     meas ac ugf when mag = 1 fall = 1
     meas ac phu find phase at = ugf
     let pm = 180 + phu
+    let loop_ok = (ugf gt 0)*(phu lt 360)
     alter i{$loop}i acmag = 0
     echo "loop_gain_{$loop}_$case = $&dc_gain"
     echo "phase_margin_{$loop}_$case = $&pm"
     set current = $curplot
     setplot const
     let pm_min = min(pm_min, {$current}.pm)
+    let loops_read = loops_read + {$current}.loop_ok
     setplot $current
   end
 end
-echo "phase_margin_deg = $&pm_min"
-let x = 1 - (flags_wrong gt 0)
-echo "flags_correct = $&x"
+let phase_margin_deg = -180
+if loops_read eq 12
+  let phase_margin_deg = pm_min
+end
+let flags_correct = 0
+if flags_read eq 4
+  let flags_correct = 1 - (flags_wrong gt 0)
+end
+echo "loops_read = $&loops_read"
+echo "phase_margin_deg = $&phase_margin_deg"
+echo "flags_correct = $&flags_correct"
 .endc
 .end

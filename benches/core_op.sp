@@ -1,0 +1,163 @@
+core_op: rank_core alone, successive exclusion and ringing of the winner node
+
+* Inputs 9.0, 9.5, 10.0 and 10.5 uA. Order a holds 10.5 9.0 10.0 9.5 uA on
+* columns 0 to 3, order b holds 9.0 10.5 9.5 10.0 uA. Column fixtures feed each
+* core; decide and an output mirror are its loads. The memories sample from
+* 0.1 to 0.35 us and the input opens at 0.475 us. Decisions are read at the
+* sequencer's ckn rises (0.85, 1.35, 1.85 and 2.35 us) and the expected
+* winner is excluded 125 ns after each read.
+
+vdd vdd 0 {vdd}
+iref 0 ibias 5u
+xbias ibias vbn vcn vcp vcas vof vdd 0 bias
+
+* PHASES
+vsmp smp_in 0 pwl(0 0 100n 0 101n {vdd} 350n {vdd} 351n 0)
+vsmpd smpd_in 0 pwl(0 0 100n 0 101n {vdd} 475n {vdd} 476n 0)
+xbsmp smp_in 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2
+xbsmpd smpd_in 0 0 vdd vdd smpd sky130_fd_sc_hd__buf_2
+xrow vdd 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2
+
+* EXCLUSIONS
+vfirst first_in 0 pwl(0 0 0.975u 0 0.976u {vdd})
+vsecond second_in 0 pwl(0 0 1.475u 0 1.476u {vdd})
+vthird third_in 0 pwl(0 0 1.975u 0 1.976u {vdd})
+xbfirst first_in 0 0 vdd vdd first sky130_fd_sc_hd__buf_2
+xbsecond second_in 0 0 vdd vdd second sky130_fd_sc_hd__buf_2
+xbthird third_in 0 0 vdd vdd third sky130_fd_sc_hd__buf_2
+
+* ORDER A
+* winners 0, 2, 3, 1
+ipa0 pda0 0 10.5u
+ipa1 pda1 0 9.0u
+ipa2 pda2 0 10.0u
+ipa3 pda3 0 9.5u
+xcola0 cola0 pda0 sel vcas vof vdd vdd 0 column
+xcola1 cola1 pda1 sel vcas vof vdd vdd 0 column
+xcola2 cola2 pda2 sel vcas vof vdd vdd 0 column
+xcola3 cola3 pda3 sel vcas vof vdd vdd 0 column
+xcorea cola0 cola1 cola2 cola3 iwa wa0 wa1 wa2 wa3 first 0 second third smp smpd vcp vbn vcn vdd 0 rank_core
+xdeca wa0 wa1 wa2 wa3 dhia0 dhia1 dhia2 dhia3 dloa0 dloa1 dloa2 dloa3 vbn vdd 0 decide
+xouta iwa 0 0 0 0 oa0 oa1 oa2 oa3 aa0 ra0 ra1 0 vbn vdd 0 outmirror
+
+* ORDER B
+* winners 1, 3, 2, 0
+ipb0 pdb0 0 9.0u
+ipb1 pdb1 0 10.5u
+ipb2 pdb2 0 9.5u
+ipb3 pdb3 0 10.0u
+xcolb0 colb0 pdb0 sel vcas vof vdd vdd 0 column
+xcolb1 colb1 pdb1 sel vcas vof vdd vdd 0 column
+xcolb2 colb2 pdb2 sel vcas vof vdd vdd 0 column
+xcolb3 colb3 pdb3 sel vcas vof vdd vdd 0 column
+xcoreb colb0 colb1 colb2 colb3 iwb wb0 wb1 wb2 wb3 0 first third second smp smpd vcp vbn vcn vdd 0 rank_core
+xdecb wb0 wb1 wb2 wb3 dhib0 dhib1 dhib2 dhib3 dlob0 dlob1 dlob2 dlob3 vbn vdd 0 decide
+xoutb iwb 0 0 0 0 ob0 ob1 ob2 ob3 ab0 rb0 rb1 0 vbn vdd 0 outmirror
+
+* OUTPUT-MIRROR LOADS
+vhalf half 0 {vdd/2}
+xloa0 oa0 half 0 readout
+xloa1 oa1 half 0 readout
+xloa2 oa2 half 0 readout
+xloa3 oa3 half 0 readout
+xlaa aa0 half 0 readout
+xlar0 ra0 half 0 readout
+xlar1 ra1 half 0 readout
+xlob0 ob0 half 0 readout
+xlob1 ob1 half 0 readout
+xlob2 ob2 half 0 readout
+xlob3 ob3 half 0 readout
+xlba ab0 half 0 readout
+xlbr0 rb0 half 0 readout
+xlbr1 rb1 half 0 readout
+
+.include fixtures/column.sp
+.include fixtures/readout.sp
+.include ../cells/pixel.spice
+.include ../cells/bias.spice
+.include ../cells/decide.spice
+.include ../cells/outmirror.spice
+
+.control
+set num_threads=1
+save vdd dhia0 dhia1 dhia2 dhia3 dhib0 dhib1 dhib2 dhib3 xcorea.in1 xcorea.in2 xcorea.in3
+tran 1n 2.4u
+
+* DECISIONS
+* Each read is a row of four dhi levels; the expected pattern has one high.
+* Levels are cleared before each meas, because a failed meas keeps the old one.
+let half = 0.5*v(vdd)[0]
+let ranked = 0
+let wrong = 0
+let reads_ok = 0
+let reads = vector(4)
+compose reads values 0.85u 1.35u 1.85u 2.35u
+let expect_a = vector(16)
+compose expect_a values 1 0 0 0  0 0 1 0  0 0 0 1  0 1 0 0
+let expect_b = vector(16)
+compose expect_b values 0 1 0 0  0 0 0 1  0 0 1 0  1 0 0 0
+let step = 0
+while step lt 4
+  let t = reads[step]
+  let l0 = -1
+  let l1 = -1
+  let l2 = -1
+  let l3 = -1
+  let l4 = -1
+  let l5 = -1
+  let l6 = -1
+  let l7 = -1
+  meas tran l0 find v(dhia0) at=t
+  meas tran l1 find v(dhia1) at=t
+  meas tran l2 find v(dhia2) at=t
+  meas tran l3 find v(dhia3) at=t
+  meas tran l4 find v(dhib0) at=t
+  meas tran l5 find v(dhib1) at=t
+  meas tran l6 find v(dhib2) at=t
+  meas tran l7 find v(dhib3) at=t
+  compose level values $&l0 $&l1 $&l2 $&l3 $&l4 $&l5 $&l6 $&l7
+  let column = 0
+  while column lt 4
+    let reads_ok = reads_ok + (level[column] gt -0.5) + (level[column + 4] gt -0.5)
+    let wrong = wrong + ((level[column] gt half) ne expect_a[4*step + column])
+    let wrong = wrong + ((level[column + 4] gt half) ne expect_b[4*step + column])
+    let column = column + 1
+  end
+  echo "step $&step dhi a b $&level"
+  let step = step + 1
+end
+if reads_ok eq 32
+  if wrong eq 0
+    let ranked = 1
+  end
+end
+echo "reads_ok = $&reads_ok"
+echo "ranked = $&ranked"
+
+* RINGING AFTER EACH EXCLUSION
+* New winner of order a after each exclusion: column 2, then 3, then 1. The
+* overshoot is taken over the value at the next read, and the settling time
+* is the last time the node is more than 10 mV from that value.
+linearize vdd xcorea.in1 xcorea.in2 xcorea.in3
+let overshoot_mv = 1e3
+let settle_ns = 1e3
+if time[length(time) - 1] gt 2.35e-6
+  let final2 = v(xcorea.in2)[1350]
+  let final3 = v(xcorea.in3)[1850]
+  let final1 = v(xcorea.in1)[2350]
+  let window2 = (time gt 0.975e-6)*(time lt 1.35e-6)
+  let window3 = (time gt 1.475e-6)*(time lt 1.85e-6)
+  let window1 = (time gt 1.975e-6)*(time lt 2.35e-6)
+  let over2 = vecmax(window2*(v(xcorea.in2) - final2))
+  let over3 = vecmax(window3*(v(xcorea.in3) - final3))
+  let over1 = vecmax(window1*(v(xcorea.in1) - final1))
+  let overshoot_mv = 1e3*max(over2, max(over3, over1))
+  let late2 = vecmax(window2*(abs(v(xcorea.in2) - final2) gt 0.01)*time) - 0.975e-6
+  let late3 = vecmax(window3*(abs(v(xcorea.in3) - final3) gt 0.01)*time) - 1.475e-6
+  let late1 = vecmax(window1*(abs(v(xcorea.in1) - final1) gt 0.01)*time) - 1.975e-6
+  let settle_ns = 1e9*max(0, max(late2, max(late3, late1)))
+end
+echo "overshoot_mv = $&overshoot_mv"
+echo "settle_ns = $&settle_ns"
+.endc
+.end

@@ -21,3 +21,14 @@ With the first phase table, rank k's output tracked only during h0, which ends 2
 ## Relative flag wrong at slow_cold
 
 Two faults. The switch that joins the rank-1 copy to the relative compare was a standard pfet gated to ground, and the `ir1` node sits near 1.1 V at slow_cold, so it barely conducted. It is now a low-threshold transmission gate, with an nfet dump. Second, once the copy joins, the relative WTA must move its node about 1 V with a net current of only the 0.5 uA test margin, which took 350 ns at slow_cold against the 250 ns that the sequencer allowed. `vt1` is now registered two cycles after `r1en`, so an h = 2 frame takes eight cycles (2.0 us). `flags` is met at all three corners (schematic).
+
+## Column memory error at fast_hot
+
+Once the `column` fixture's stand-in for the WTA input carried the real follower (W 48, L 0.55), its output sat at the real winner level (0.45 V at fast_hot with 20 uA, against 0.62 V before) and the held error at fast_hot rose from 0.118 to 0.134 uA, over the 0.12 uA line of the column memory. The error is +0.10 to +0.13 uA at both 2 and 20 uA. Device currents read at the end of the sample and in the hold (20 uA, fast_hot) show the memory transistor itself carrying 0.13 uA more in the hold. Its drain node moves 13 mV when the cascode's drain steps from the column line (1.30 V) to the WTA input (0.45 V), and the hold gate moves 0.2 mV. The cascode (W 40, L 1) has too little gain at 105 C.
+
+Attempts, each on the `column` deck at fast_hot (schematic):
+- Output switch `xon`/`xop` at L 0.5, to cut its leakage during the sample: 0.127 uA. The leakage is a small part.
+- The selected photodiode shrunk to 1 um2, and the unselected select devices shrunk to one: no change (0.133 uA). Dark current and line leakage are ruled out.
+- Cascode at W 80, L 2: 0.080 uA at 20 uA, but 0.226 uA at 2 uA and droop 0.052 uA, so the row is missed by more.
+
+The cell is unchanged and the row stands in `signoff/pending`. The channel's `output_accuracy` is met with margin (0.161 uA at fast_hot before this change).
