@@ -1,16 +1,28 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build rtl-test signoff test channel crossings pending clean
+.PHONY: all build layout-plot rtl-test signoff test channel crossings pending clean
 
 all: build
 
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build: build/ermine_seq build/gds/rank_core.gds
+
 # SEQUENCER FOR CO-SIMULATION
-build: build/ermine_seq
 
 build/ermine_seq: rtl/ermine_seq.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# DRAWN CORE
+build/gds/rank_core.gds: layout/rank_core.tcl layout/wta.tcl layout/colmem.tcl
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rank_core.tcl > build/gds/rank_core.log 2>&1 || { tail -20 build/gds/rank_core.log; exit 1; }
+	@test -s $@
+
+layout-plot: build/gds/rank_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/rank_core.gds doc/rank_core_layout.png
 
 rtl-test: build
 	sh tests/rtl/run.sh

@@ -2,8 +2,8 @@ Design review
 =============
 
 Before design work the plan was read against the specification, with concrete cases worked by hand from the
-kit's model files. A second round followed the first simulations of ``wta`` and ``outmirror``, and a third
-covered the first cells. The table keeps each finding, the fix taken and the test or run that covers it. A test named here
+kit's model files. A second round followed the first simulations of ``wta`` and ``outmirror``, a third
+covered the first cells, and a fourth (C1 to C11) the complete first cut, rerun from a clean clone. The table keeps each finding, the fix taken and the test or run that covers it. A test named here
 that is not built yet is listed in ``signoff/pending``.
 
 .. list-table::
@@ -144,6 +144,75 @@ that is not built yet is listed in ``signoff/pending``.
      - high
      - See ``outmirror`` and its stage bench.
      - ``outmirror_stage`` at 2 and 20 uA at every corner; ``accuracy``
+   * - C1
+     - The 1:8 sense copies in ``wta`` deliver 1.19 (tt) to 1.37 (fast_hot) times their ratio, because they see
+       about 1.2 V of source-drain voltage against the diodes' 0.4 to 0.5 V, so the high threshold sits near 30%
+       of the winner's sense at fast_hot.
+     - medium
+     - None while d* stays inside 0.05 uA; a copy held at the diode's source-drain voltage if it does not.
+     - ``decide_table`` prints ``copy_ratio`` and the threshold shares at every corner; ``tie`` prints
+       ``dstar_ua`` (row ``near_tie_spacing``)
+   * - C2
+     - The block benches were read by no row, so they did not run in CI, and three printed checks were judged by
+       nothing. The ``column`` stand-in held the WTA input at 0.62 V at fast_hot against 0.46 V in ``wta``.
+     - medium
+     - Project rows on the block benches with the budget lines as limits; the stand-in uses the real follower.
+       With the real level the column memory misses its line at fast_hot (``doc/failures.md``).
+     - rows ``column_memory_error``, ``hold_droop``, ``column_line``, ``unselected_pixel_node``,
+       ``overflow_leak``, ``switch_overdrive``, ``winner_decisions``, ``decision_margin``,
+       ``tie_low_threshold``, ``winner_node``, ``output_mirror_error``, ``sequencer_cosim``,
+       ``four_way_tie_capture``, ``loop_bench_flags``, ``reresolution``
+   * - C3
+     - Verdicts in ``rank_op``, ``flags`` and ``wta_loop`` started at a pass, so a stopped run or a failed
+       ``meas`` could print one.
+     - medium
+     - Every verdict starts failed, each value is cleared before its ``meas``, the reads that succeed are counted
+       and printed, and all are required.
+     - ``reads_ok`` and ``loops_read`` printed by each bench
+   * - C4
+     - ``rank_op`` read its decisions 450 ns after each exclusion against the sequencer's 375 ns; ``accuracy``
+       frames 0 and 1 expected the same outputs; ``channel`` never ran h = 1 or h = 3.
+     - medium
+     - Reads at the rise of ``ckn``; every rank's output differs by at least 1 uA from the frame before; h = 1
+       and h = 3 frames added.
+     - ``rank_op``, ``accuracy``, ``channel``
+   * - C5
+     - The only planted fault was in the logic.
+     - medium
+     - A circuit fault: the floor cell's bias device drawn at L 1 in place of L 10.
+     - ``[[fault]]`` on row ``winner_decisions``
+   * - C6
+     - Supply power is 1.89 mW at tt against a 1.2 mW design target; the rejection tails dominate the excess.
+     - medium
+     - Taken up with the model and the datasheet.
+     - ``power``
+   * - C7
+     - Below the floor current (about 1.3 uA) a column can be reported as ranked with the floor's current.
+     - low
+     - None in the circuit; the datasheet states it.
+     - datasheet
+   * - C8
+     - At fast_hot the winner node is 0.29 V at 2 uA, so the input cascode runs in triode there.
+     - low
+     - None; C1 changed nothing. ``output_accuracy`` is met at fast_hot.
+     - ``decide_table`` prints ``winner_node_v_2``; ``accuracy`` at fast_hot
+   * - C9
+     - ``dhi`` and ``dlo`` enter registers with no synchroniser.
+     - low
+     - None in the circuit; the logic bench takes near ties decided either way.
+     - ``seq_bench``
+   * - C10
+     - ``rank_op`` read its margin against a bench copy of the decision threshold.
+     - low
+     - The threshold is read from ``decide``'s own replica tail.
+     - ``rank_op``
+   * - C11
+     - The column line sits at 0.865 V with 2 uA at slow_cold against a 0.55 to 0.75 V line.
+     - low
+     - The line was wrong, not the circuit: the upper level is set by the memory's own diode drop and costs
+       nothing, so only the lower bound of 0.55 V, which keeps the photodiode biased behind the pixel cascode,
+       is kept. It binds at 20 uA at slow_cold (0.648 V).
+     - row ``column_line``
 
 A second reading of the plan raised five cases that the table already holds: a near tie setting two exclusions in
 one ``ckn`` (R14), a lit unselected pixel feeding the column line (R15), wrong codes at 0.5 uA spacing passing every
