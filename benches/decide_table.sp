@@ -24,7 +24,7 @@ cl2 in2 0 15f
 cl3 in3 0 15f
 
 * OUTPUT MIRROR INPUT
-xod od iwout vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xod od iwout vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xoc iwout vcp od vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * DEVICES UNDER TEST

@@ -12,7 +12,7 @@ chw hold vss 10f $ wire estimate
 .ends outmirror_track
 
 .subckt outmirror_copy g h out vdd vss
-xm x g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as the diode
+xm x g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as the diode
 xc out h x vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as the diode cascode
 cwx x vss 2f $ wire estimate
 .ends outmirror_copy
@@ -25,7 +25,7 @@ cwx x vss 2f $ wire estimate
 * iwout) then moves with the diode's Vsg over current and corner. Each rank
 * samples vsh with the gate, so every copy's lower device holds exactly the
 * diode's Vsd.
-xd dg iwout vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Vsg near 0.85 V at 20 uA, slow_cold
+xd dg iwout vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ L 2 halves the copies' output conductance at 105 C
 xs iwout vsh dg vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ overdrive under 0.1 V at 20 uA
 xf vdd iwout vsh vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L 0.9: longest native model bin at this width
 xfb vsh vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA from the bias unit

@@ -19,8 +19,9 @@ xf1 vdd in1 vcs vss sky130_fd_pr__nfet_03v3_nvt w=48 l=0.55 ad=13.92 as=13.92 pd
 xt vcs vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ 30 bias units, phase margin at fast_hot
 
 * WINNER NODE CAPACITORS
-xq0 in0 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-xq1 in1 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+* 7.5 um a side: 6.5 left 42.8 deg at ff, 1.98 V, -40 C with 22 uA at an input
+xq0 in0 vss sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+xq1 in1 vss sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 
 * WIRE ESTIMATES
 cw0 in0 vss 10f

@@ -1,0 +1,130 @@
+tie: near and exact ties through the whole channel
+
+* FRAMES
+* Each frame starts at the clock rise t_n = 1 us + 2.75 us n and lasts 2.5 us
+* for h = 4; the next start is taken one cycle after done. Photocurrents
+* change 0.15 us before a frame, while every memory holds. Columns 1 and 3
+* hold the pair, 0 and 2 hold 9.0 and 8.0 uA.
+*   frame 0: 9.0 10.0  8.0 10.0  uA, exact pair
+*   frame 1: 9.0 10.0  8.0 10.01 uA, column 3 larger by 10 nA
+*   frame 2: 9.0 10.01 8.0 10.0  uA, column 1 larger by 10 nA
+*   frame 3: 9.0 10.0  8.0 10.05 uA, column 3 larger by 50 nA
+*   frame 4: 9.0 10.05 8.0 10.0  uA, column 1 larger by 50 nA
+*   frame 5: 5.0 20.0 20.0 20.0  uA, three-way tie
+*   frame 6: 20.0 20.0 20.0 20.0 uA, four-way tie
+.param it0_ua = 5 it1_ua = 2
+ipd0 pd0 0 pwl(0 9u 14.6u 9u 14.61u 5u 17.35u 5u 17.36u 20u)
+ipd1 pd1 0 pwl(0 10u 6.35u 10u 6.36u 10.01u 9.1u 10.01u 9.11u 10u 11.85u 10u 11.86u 10.05u
++ 14.6u 10.05u 14.61u 20u)
+ipd2 pd2 0 pwl(0 8u 14.6u 8u 14.61u 20u)
+ipd3 pd3 0 pwl(0 10u 3.6u 10u 3.61u 10.01u 6.35u 10.01u 6.36u 10u 9.1u 10u 9.11u 10.05u
++ 11.85u 10.05u 11.86u 10u 14.6u 10u 14.61u 20u)
+
+* LOGIC INPUTS
+* start is high across each frame's first clock rise
+vrst rst_in 0 pwl(0 0 300n 0 302n {vdd})
+vstart start_in 0 pwl(0 0 900n 0 902n {vdd} 1100n {vdd} 1102n 0
++ 3650n 0 3652n {vdd} 3850n {vdd} 3852n 0
++ 6400n 0 6402n {vdd} 6600n {vdd} 6602n 0
++ 9150n 0 9152n {vdd} 9350n {vdd} 9352n 0
++ 11900n 0 11902n {vdd} 12100n {vdd} 12102n 0
++ 14650n 0 14652n {vdd} 14850n {vdd} 14852n 0
++ 17400n 0 17402n {vdd} 17600n {vdd} 17602n 0)
+vh1 h1_in 0 {vdd}
+vh0 h0_in 0 {vdd}
+
+.include fixtures/testbed.sp
+
+.control
+set num_threads=1
+save vdd code0_1 code0_0 code1_1 code1_0 code2_1 code2_0 code3_1 code3_0
++ valid0 valid1 valid2 valid3
+tran 5n 20.2u
+let half = 0.5*v(vdd)[0]
+
+* FRAMES THROUGH THE CHANNEL
+* larger column of each pair frame and its spacing, 4 where there is none
+let larger = vector(7)
+compose larger values 4 3 1 3 1 4 4
+let pair_ua = vector(7)
+compose pair_ua values 0 0.01 0.01 0.05 0.05 0 0
+* The verdict starts failed and is set only when every frame is read and
+* passes. Every value is cleared before its meas, because a failed meas keeps
+* the old one.
+let single_capture = 0
+let frames_read = 0
+let failures = 0
+let frame = 0
+while frame lt 7
+  let t_read = 1u + 2.75u*frame + 2.6u
+  let c01 = -1
+  let c00 = -1
+  let c11 = -1
+  let c10 = -1
+  let c21 = -1
+  let c20 = -1
+  let c31 = -1
+  let c30 = -1
+  let v0 = -1
+  let v1 = -1
+  let v2 = -1
+  let v3 = -1
+  meas tran c01 find v(code0_1) at=t_read
+  meas tran c00 find v(code0_0) at=t_read
+  meas tran c11 find v(code1_1) at=t_read
+  meas tran c10 find v(code1_0) at=t_read
+  meas tran c21 find v(code2_1) at=t_read
+  meas tran c20 find v(code2_0) at=t_read
+  meas tran c31 find v(code3_1) at=t_read
+  meas tran c30 find v(code3_0) at=t_read
+  meas tran v0 find v(valid0) at=t_read
+  meas tran v1 find v(valid1) at=t_read
+  meas tran v2 find v(valid2) at=t_read
+  meas tran v3 find v(valid3) at=t_read
+  let codes_read = (c01 gt -0.5)*(c00 gt -0.5)*(c11 gt -0.5)*(c10 gt -0.5)
+  let codes_read = codes_read*(c21 gt -0.5)*(c20 gt -0.5)*(c31 gt -0.5)*(c30 gt -0.5)
+  let valid_read = (v0 gt -0.5)*(v1 gt -0.5)*(v2 gt -0.5)*(v3 gt -0.5)
+  if codes_read*valid_read eq 1
+    let frames_read = frames_read + 1
+  end
+  let code = vector(4)
+  let code[0] = 2*(c01 gt half) + (c00 gt half)
+  let code[1] = 2*(c11 gt half) + (c10 gt half)
+  let code[2] = 2*(c21 gt half) + (c20 gt half)
+  let code[3] = 2*(c31 gt half) + (c30 gt half)
+  let valid = vector(4)
+  let valid[0] = v0 gt half
+  let valid[1] = v1 gt half
+  let valid[2] = v2 gt half
+  let valid[3] = v3 gt half
+
+  * one capture a rank, each column once
+  let all_valid = valid[0]*valid[1]*valid[2]*valid[3]
+  let distinct = (code[0] ne code[1])*(code[0] ne code[2])*(code[0] ne code[3])
+  let distinct = distinct*(code[1] ne code[2])*(code[1] ne code[3])*(code[2] ne code[3])
+  if all_valid*distinct eq 0
+    let failures = failures + 1
+  end
+
+  * order of a near pair
+  * A pair closer than d* may go either way, so the order is printed and
+  * judged by the tie_spacing bench, not here.
+  if larger[frame] lt 4
+    let larger_first = code[0] eq larger[frame]
+    let spacing = pair_ua[frame]
+    echo "frame $&frame spacing $&spacing uA codes $&code valid $&valid larger first $&larger_first"
+  else
+    echo "frame $&frame codes $&code valid $&valid"
+  end
+  let frame = frame + 1
+end
+
+if frames_read eq 7
+  if failures eq 0
+    let single_capture = 1
+  end
+end
+echo "frames_read = $&frames_read"
+echo "single_capture = $&single_capture"
+.endc
+.end

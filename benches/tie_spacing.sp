@@ -1,0 +1,127 @@
+tie_spacing: the spacing d* at 10 uA below which two columns both pass dhi
+
+* Columns 1 and 3 hold 10 uA and 10 uA + spacing, 0 and 2 hold 9.0 and 8.0 uA.
+* Order a puts the larger on column 3, order b on column 1, each with its own
+* columns, core, decide and output-mirror load. The memories sample from 0.1
+* to 0.35 us, the input opens at 0.475 us, and the decisions are read 375 ns
+* later, at 0.85 us, where the sequencer's first ckn rise registers them.
+.param spacing = 0.2
+
+vdd vdd 0 {vdd}
+iref 0 ibias 5u
+xbias ibias vbn vcn vcp vcas vof vdd 0 bias
+
+* PHASES
+vsmp smp_in 0 pwl(0 0 100n 0 101n {vdd} 350n {vdd} 351n 0)
+vsmpd smpd_in 0 pwl(0 0 100n 0 101n {vdd} 475n {vdd} 476n 0)
+xbsmp smp_in 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2
+xbsmpd smpd_in 0 0 vdd vdd smpd sky130_fd_sc_hd__buf_2
+xrow vdd 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2
+xexoff 0 0 0 vdd vdd exoff sky130_fd_sc_hd__buf_2
+
+* ORDER A
+ipa0 pda0 0 9u
+ipa1 pda1 0 10u
+ipa2 pda2 0 8u
+ipa3 pda3 0 {(10 + spacing)*1e-6}
+xcola0 cola0 pda0 sel vcas vof vdd vdd 0 column
+xcola1 cola1 pda1 sel vcas vof vdd vdd 0 column
+xcola2 cola2 pda2 sel vcas vof vdd vdd 0 column
+xcola3 cola3 pda3 sel vcas vof vdd vdd 0 column
+xcorea cola0 cola1 cola2 cola3 iwa wa0 wa1 wa2 wa3 exoff exoff exoff exoff smp smpd vcp vbn vcn vdd 0 rank_core
+xdeca wa0 wa1 wa2 wa3 dhia0 dhia1 dhia2 dhia3 dloa0 dloa1 dloa2 dloa3 vbn vdd 0 decide
+xouta iwa 0 0 0 0 oa0 oa1 oa2 oa3 aa0 ra0 ra1 0 vbn vdd 0 outmirror
+
+* ORDER B
+ipb0 pdb0 0 9u
+ipb1 pdb1 0 {(10 + spacing)*1e-6}
+ipb2 pdb2 0 8u
+ipb3 pdb3 0 10u
+xcolb0 colb0 pdb0 sel vcas vof vdd vdd 0 column
+xcolb1 colb1 pdb1 sel vcas vof vdd vdd 0 column
+xcolb2 colb2 pdb2 sel vcas vof vdd vdd 0 column
+xcolb3 colb3 pdb3 sel vcas vof vdd vdd 0 column
+xcoreb colb0 colb1 colb2 colb3 iwb wb0 wb1 wb2 wb3 exoff exoff exoff exoff smp smpd vcp vbn vcn vdd 0 rank_core
+xdecb wb0 wb1 wb2 wb3 dhib0 dhib1 dhib2 dhib3 dlob0 dlob1 dlob2 dlob3 vbn vdd 0 decide
+xoutb iwb 0 0 0 0 ob0 ob1 ob2 ob3 ab0 rb0 rb1 0 vbn vdd 0 outmirror
+
+* OUTPUT-MIRROR LOADS
+vhalf half 0 {vdd/2}
+xloa0 oa0 half 0 readout
+xloa1 oa1 half 0 readout
+xloa2 oa2 half 0 readout
+xloa3 oa3 half 0 readout
+xlaa aa0 half 0 readout
+xlar0 ra0 half 0 readout
+xlar1 ra1 half 0 readout
+xlob0 ob0 half 0 readout
+xlob1 ob1 half 0 readout
+xlob2 ob2 half 0 readout
+xlob3 ob3 half 0 readout
+xlba ab0 half 0 readout
+xlbr0 rb0 half 0 readout
+xlbr1 rb1 half 0 readout
+
+.include fixtures/column.sp
+.include fixtures/readout.sp
+
+.control
+set num_threads=1
+save vdd dhia1 dhia3 dhib1 dhib3
+
+* BISECTION
+* A spacing is apart when, in both orders, only the larger column passes dhi.
+* The search starts at 0.2 uA, which must be apart, and halves the bracket
+* six times, so d* is found within 3 nA. Levels are cleared before each meas,
+* because a failed meas keeps the old one, and a read that fails stops the
+* search with d* at 1e3.
+let low = 0
+let high = 0.2
+let trial = 0.2
+let steps_read = 0
+let step = 0
+while step lt 7
+  alterparam spacing = $&trial
+  reset
+  tran 2n 0.9u
+  let a_small = -1
+  let a_large = -1
+  let b_small = -1
+  let b_large = -1
+  meas tran a_small find v(dhia1) at=0.85u
+  meas tran a_large find v(dhia3) at=0.85u
+  meas tran b_small find v(dhib3) at=0.85u
+  meas tran b_large find v(dhib1) at=0.85u
+  let half = 0.5*v(vdd)[0]
+  let read = (a_small gt -0.5)*(a_large gt -0.5)*(b_small gt -0.5)*(b_large gt -0.5)
+  let apart = (a_small lt half)*(a_large gt half)*(b_small lt half)*(b_large gt half)
+  echo "spacing $&trial uA: order a $&a_small $&a_large, order b $&b_small $&b_large, apart $&apart"
+  set run = $curplot
+  setplot const
+  let steps_read = steps_read + {$run}.read
+  let apart_now = {$run}.apart
+  if step eq 0
+    if apart_now eq 0
+      let low = 0.2
+    end
+  else
+    if apart_now eq 1
+      let high = trial
+    else
+      let low = trial
+    end
+  end
+  let trial = 0.5*(low + high)
+  let step = step + 1
+end
+
+let dstar_ua = 1e3
+if steps_read eq 7
+  if low lt 0.2
+    let dstar_ua = high
+  end
+end
+echo "steps_read = $&steps_read"
+echo "dstar_ua = $&dstar_ua"
+.endc
+.end

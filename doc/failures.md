@@ -32,3 +32,11 @@ Attempts, each on the `column` deck at fast_hot (schematic):
 - Cascode at W 80, L 2: 0.080 uA at 20 uA, but 0.226 uA at 2 uA and droop 0.052 uA, so the row is missed by more.
 
 The cell is unchanged and the row stands in `signoff/pending`. The channel's `output_accuracy` is met with margin (0.161 uA at fast_hot before this change).
+
+## Output mirror error at fast_hot
+
+With the follower-driven input cascode (above), `outmirror_stage` still read +0.125 uA at fast_hot with 20 uA, just over the 0.12 uA line of the output mirror. The copies' outputs sit at half the supply (0.99 V) while the diode's cascode drain sits at `iwout` (1.43 V), so the copies' lower devices see a slightly different Vsd through the finite gain of the L 1 cascodes, and the L 1 mirror devices turn that into current at 105 C.
+
+Attempts on the `outmirror_stage` deck (schematic):
+- Diode cascode and copy cascodes at W 80, L 2: 0.067 uA at 20 uA, but -0.49 uA at 2 uA, because the follower's window no longer fits the longer cascode.
+- Diode and copy devices at W 20, L 2 (same W/L, half the output conductance), cascodes unchanged: 0.016 and 0.085 uA at fast_hot, 0.009 and 0.014 uA at tt, 0.011 and 0.002 uA at slow_cold (2 and 20 uA), with `iwout` at 0.707 V at slow_cold and 20 uA. This is the fix.
