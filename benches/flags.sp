@@ -29,6 +29,9 @@ vh0 h0_in 0 {vdd}
 
 .include fixtures/testbed.sp
 
+* Digital outcomes and margins here read the same at reltol 1e-3 as at 1e-4.
+.options reltol=1e-3
+
 .control
 set num_threads=1
 save vdd abs_reject rel_reject rel_valid done

@@ -17,6 +17,7 @@ if [ "${1:-}" = "--one" ]; then
   samples=""
   [ "$bench" = rank_op ] && samples="--samples 0"
   log=$out/$bench.$corner.log
+  mkdir -p "$out"
   signoff sim $config "$bench" --corner "$corner" $samples --schematic -j 1 --out "$out/$bench/$corner" >"$log" 2>&1
   status=$?
 
