@@ -38,8 +38,8 @@ namespace eval colmem {
             {xiexn nfet_narrow exb ex vss vss} {xonn1 nfet_narrow on smpd vss vss}
             {xonn2 nfet_narrow on ex vss vss} {xonin nfet_narrow onb on vss vss}
             {xdmn1 nfet_narrow dump smpd vss vss} {xdmn2 nfet_narrow dump exb vss vss}
-            {xclr nfet_narrow out dump vss vss} {xgn lvt_nfet_switch g smp m vss}
-            {xgdn lvt_nfet_half g smpb g vss} {xmn lvt_nfet_switch m smp n vss}
+            {xclr nfet_narrow out dump vss vss} {xgdn lvt_nfet_half g smpb g vss}
+            {xgn lvt_nfet_switch m smp g vss} {xmn lvt_nfet_switch m smp n vss}
             {xkn lvt_nfet_half m smpb col vss} {xin lvt_nfet_input n smpd col vss}
             {xon lvt_nfet_output n on out vss} {xdump nfet_dump n dump vss vss}}}
         {100 {
@@ -51,7 +51,7 @@ namespace eval colmem {
             {xdmp1 pfet_wide dumpm smpd vdd vdd} {xdmp2 pfet_wide dump exb dumpm vdd}
             {xpks pfet_park pk smpd vdd vdd} {xpkd park_diode col col pk vdd}}}
         {380 {
-            {xgp lvt_pfet_switch g smpb m g} {xgdp lvt_pfet_half g smp g g}
+            {xgdp lvt_pfet_half g smp g g} {xgp lvt_pfet_switch m smpb g g}
             {xmp lvt_pfet_switch m smpb n m} {xkp lvt_pfet_half m smp col m}
             {xip lvt_pfet_input n smpdb col m} {xop lvt_pfet_output n onb out n}
             {xc cascode n vcp s vdd}}}
@@ -61,9 +61,29 @@ namespace eval colmem {
     # trunk order in each column, the ones that climb to the array first
     variable trunk_order {s g vdd vcp smp smpd vss col out ex smpb smpdb exb on onb onm dump dumpm m n pk pkl}
 
+    # climbing bundle, from its left edge: s and g on metal4 with vdd shields
+    # between and beside them, over a metal3 vdd underlay that screens the
+    # metal2 tracks passing below
+    variable bundle {s 0 vdd 180 g 360 left -200 right 620 next 760}
+
     variable tracks {}
     variable trunks {}
     variable spans {}
+    variable bundles {}
+    variable spines {}
+    variable jogs {}
+    variable centre 0
+    variable holes {}
+}
+
+# hold nodes, shielded by vdd tracks wherever they run
+proc colmem::held {net} {
+    return [regexp {^g_\d+$} $net]
+}
+
+# nets that climb on metal4 inside a bundle
+proc colmem::lifted {net} {
+    return [regexp {^[sg]_\d+$} $net]
 }
 
 # PAINT
@@ -125,7 +145,21 @@ proc colmem::row_nets {devices} {
         }
         if {$g ni $upper} { lappend upper $g }
     }
-    return [list [llength $lower] [llength $upper]]
+    return [list [llength [order $lower]] [llength [order $upper]]]
+}
+
+# Track order of a channel: hold nodes farthest from the row, so that only
+# their own stubs cross other tracks, each between two vdd tracks.
+proc colmem::order {nets} {
+    set plain {}
+    set hold {}
+    foreach net $nets {
+        if {[held $net]} { lappend hold $net } else { lappend plain $net }
+    }
+    set result $plain
+    if {[llength $hold] > 0 && [lindex $result end] ne "vdd"} { lappend result vdd }
+    foreach net $hold { lappend result $net vdd }
+    return $result
 }
 
 proc colmem::depth {count offset} {
@@ -157,7 +191,8 @@ proc colmem::stub {layer x yend ty dir} {
 }
 
 # One metal2 track a net, in order of first appearance, so that copies of
-# one column get the same tracks.
+# one column get the same tracks. A vdd track beside a hold node's track
+# covers that track's whole length.
 proc colmem::channel {terms edge dir offset {owner {}}} {
     variable tracks
     set nets {}
@@ -165,17 +200,31 @@ proc colmem::channel {terms edge dir offset {owner {}}} {
         set net [lindex $t 0]
         if {$net ni $nets} { lappend nets $net }
     }
+    set entries [order $nets]
+    set base [llength $tracks]
+    set done {}
     set i 0
-    foreach net $nets {
+    foreach net $entries {
         set ty [expr {$edge + $dir * ($offset + 100 * $i)}]
         set xs {}
-        foreach t $terms {
-            lassign $t tnet x yend layer
-            if {$tnet ne $net} continue
-            lappend xs $x
-            stub $layer $x $yend $ty $dir
+        if {$net ni $done} {
+            foreach t $terms {
+                lassign $t tnet x yend layer
+                if {$tnet ne $net} continue
+                lappend xs $x
+                stub $layer $x $yend $ty $dir
+            }
+            lappend done $net
         }
-        lappend tracks [list $net $ty $xs $owner]
+        set cover {}
+        if {$net eq "vdd"} {
+            foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+                if {$j >= 0 && $j < [llength $entries] && [held [lindex $entries $j]]} {
+                    lappend cover [expr {$base + $j}]
+                }
+            }
+        }
+        lappend tracks [list $net $ty $xs $owner $cover {}]
         incr i
     }
 }
@@ -197,39 +246,186 @@ proc colmem::attach {net x y} {
     }
 }
 
-# Each track runs to the nearest trunk of its net (its own column's when it
-# has an owner) and drops a via2 there; trunks span what they reach.
+# Each track runs to the nearest trunk of its net (the one its owner names,
+# if any) and drops a via2 there; trunks span what they reach. A track of s
+# or g drops through a hole in its bundle's underlay to metal4, and the vdd
+# tracks beside a hold node drop into the underlay beside its trunk.
 proc colmem::route {} {
     variable tracks
     variable trunks
     variable spans
-    foreach track $tracks {
-        lassign $track net ty xs owner
-        set lo [tcl::mathfunc::min {*}$xs]
-        set hi [tcl::mathfunc::max {*}$xs]
-        set choices {}
-        if {[dict exists $trunks $net]} {
-            set choices [dict get $trunks $net]
-            if {$owner ne ""} { set choices [list [dict get $owner $net]] }
-        }
-        if {[llength $choices] > 0} {
-            set best {}
-            foreach tx $choices {
-                set cost [expr {$tx < $lo ? $lo - $tx : ($tx > $hi ? $tx - $hi : 0)}]
-                if {$best eq "" || $cost < [lindex $best 1]} { set best [list $tx $cost] }
+    variable bundle
+    variable bundles
+    variable spines
+    variable jogs
+    variable centre
+    variable holes
+    set reach {}
+    foreach pass {plain cover} {
+        set i -1
+        foreach track $tracks {
+            incr i
+            lassign $track net ty xs owner cover drops
+            if {($pass eq "plain") != ([llength $cover] == 0)} continue
+            set tx {}
+            if {$pass eq "cover"} {
+                set lo {}
+                set hi {}
+                foreach j $cover {
+                    lassign [dict get $reach $j] jlo jhi
+                    lappend lo $jlo
+                    lappend hi $jhi
+                }
+                # beside the covered trunk, on the underlay under its shield
+                set tx [expr {[lindex [dict get $reach [lindex $cover 0]] 2] - [dict get $bundle g] + [dict get $bundle vdd]}]
+                set lo [tcl::mathfunc::min {*}$lo {*}$xs $tx]
+                set hi [tcl::mathfunc::max {*}$hi {*}$xs $tx]
+                set drops [list $tx]
+            } elseif {[llength $drops] > 0} {
+                set lo [tcl::mathfunc::min {*}$drops]
+                set hi [tcl::mathfunc::max {*}$drops]
+                set tx [lindex $drops 0]
+            } else {
+                set lo [tcl::mathfunc::min {*}$xs]
+                set hi [tcl::mathfunc::max {*}$xs]
+                set choices {}
+                if {[dict exists $trunks $net]} {
+                    set choices [dict get $trunks $net]
+                    if {$owner ne "" && [dict exists $owner $net]} { set choices [list [dict get $owner $net]] }
+                }
+                if {[llength $choices] > 0} {
+                    set best {}
+                    foreach x $choices {
+                        set cost [expr {$x < $lo ? $lo - $x : ($x > $hi ? $x - $hi : 0)}]
+                        if {$best eq "" || $cost < [lindex $best 1]} { set best [list $x $cost] }
+                    }
+                    set tx [lindex $best 0]
+                    set lo [expr {min($lo, $tx)}]
+                    set hi [expr {max($hi, $tx)}]
+                }
+                if {$tx ne ""} { set drops [list $tx] }
             }
-            set tx [lindex $best 0]
-            set lo [expr {min($lo, $tx)}]
-            set hi [expr {max($hi, $tx)}]
-            via via2 $tx $ty 28
-            attach $net $tx $ty
+            dict set reach $i [list $lo $hi $tx $drops]
+        }
+
+        # Each column's hold-node tracks get the same total length: the jog
+        # of a shorter one runs on past its ends towards the middle.
+        if {$pass eq "plain"} {
+            set length {}
+            dict for {i r} $reach {
+                set net [lindex $tracks $i 0]
+                if {![held $net]} continue
+                lassign $r lo hi
+                dict incr length $net [expr {$hi - $lo}]
+            }
+            set most [tcl::mathfunc::max {*}[dict values $length]]
+            dict for {net i} $jogs {
+                lassign [dict get $reach $i] lo hi tx drops
+                set extra [expr {$most - [dict get $length $net]}]
+                if {($lo + $hi) / 2 < $centre} { incr hi $extra } else { incr lo -$extra }
+                dict set reach $i [list $lo $hi $tx $drops]
+            }
+        }
+    }
+
+    # tracks and drops
+    set i -1
+    foreach track $tracks {
+        incr i
+        set net [lindex $track 0]
+        set ty [lindex $track 1]
+        lassign [dict get $reach $i] lo hi tx drops
+        foreach x $drops {
+            if {[lifted $net]} {
+                lappend holes [list $x $ty]
+            } else {
+                via via2 $x $ty 28
+            }
+            attach $net $x $ty
         }
         rect metal2 [expr {$lo - 46}] [expr {$ty - 32}] [expr {$hi + 46}] [expr {$ty + 32}]
+    }
+
+    # underlays, holes and metal4
+    set inside {}
+    set groups {}
+    foreach b $bundles {
+        lassign $b x0 s g
+        set keys [list [list $s [expr {$x0 + [dict get $bundle s]}]] \
+            [list $g [expr {$x0 + [dict get $bundle g]}]] [list vdd [expr {$x0 + [dict get $bundle vdd]}]]]
+        lappend groups [list $keys [expr {$x0 + [dict get $bundle left]}] [expr {$x0 + [dict get $bundle right]}] bundle]
+    }
+    foreach spine $spines {
+        lassign $spine x g
+        set keys [list [list $g $x] [list vdd [expr {$x - [dict get $bundle g] + [dict get $bundle vdd]}]]]
+        lappend groups [list $keys [expr {$x - 260}] [expr {$x + 260}] spine]
+    }
+    # hold-node trunks of one kind share their extent
+    set extent {}
+    foreach group $groups {
+        lassign $group keys left right kind
+        foreach key $keys {
+            if {![held [lindex $key 0]] || ![dict exists $spans $key]} continue
+            lassign [dict get $spans $key] klo khi
+            if {[dict exists $extent $kind]} {
+                lassign [dict get $extent $kind] elo ehi
+                set klo [expr {min($klo, $elo)}]
+                set khi [expr {max($khi, $ehi)}]
+            }
+            dict set extent $kind [list $klo $khi]
+        }
+    }
+    foreach group $groups {
+        lassign $group keys left right kind
+        set lo {}
+        set hi {}
+        foreach key $keys {
+            lappend inside $key
+            if {![dict exists $spans $key]} continue
+            lassign [dict get $spans $key] klo khi
+            if {[held [lindex $key 0]]} { lassign [dict get $extent $kind] klo khi }
+            lappend lo $klo
+            lappend hi $khi
+        }
+        set lo [tcl::mathfunc::min {*}$lo]
+        set hi [tcl::mathfunc::max {*}$hi]
+        rect metal3 $left [expr {$lo - 300}] $right [expr {$hi + 60}]
+    }
+    # holes keep the 0.4 um that wide metal3 asks around each pad
+    foreach h $holes {
+        lassign $h x y
+        box [expr {$x - 130}] [expr {$y - 130}] [expr {$x + 130}] [expr {$y + 130}]
+        erase metal3
+    }
+    foreach h $holes {
+        lassign $h x y
+        via metal3 $x $y 50
+        via via2 $x $y 28
+        via via3 $x $y 32
+    }
+    foreach group $groups {
+        lassign $group keys left right kind
+        foreach key $keys {
+            lassign $key net x
+            if {![held $net]} continue
+            lassign [dict get $extent $kind] glo ghi
+            rect metal4 [expr {$x - 50}] [expr {$glo - 50}] [expr {$x + 50}] [expr {$ghi + 50}]
+            foreach dx {-180 180} {
+                set sx [expr {$x + $dx}]
+                rect metal4 [expr {$sx - 50}] [expr {$glo - 250}] [expr {$sx + 50}] [expr {$ghi + 250}]
+                via via3 $sx [expr {$glo - 200}] 32
+                via via3 $sx [expr {$ghi + 200}] 32
+            }
+        }
     }
     dict for {key span} $spans {
         lassign $key net x
         lassign $span lo hi
-        rect metal3 [expr {$x - 36}] [expr {$lo - 40}] [expr {$x + 36}] [expr {$hi + 40}]
+        if {[lifted $net] && ![held $net]} {
+            rect metal4 [expr {$x - 50}] [expr {$lo - 50}] [expr {$x + 50}] [expr {$hi + 50}]
+        } elseif {$key ni $inside} {
+            rect metal3 [expr {$x - 36}] [expr {$lo - 40}] [expr {$x + 36}] [expr {$hi + 40}]
+        }
     }
 }
 
@@ -242,6 +438,8 @@ proc colmem::column {k x y} {
     variable ports
     variable trunk_order
     variable tracks
+    variable bundle
+    variable bundles
     set rename {}
     foreach net $trunk_order {
         if {$net in $shared} {
@@ -271,11 +469,17 @@ proc colmem::column {k x y} {
         set y [expr {$top + [depth $nupper 150] + 120}]
     }
     set owner {}
-    set tx [expr {$right + 300}]
+    set x0 [expr {$right + 300 - [dict get $bundle left]}]
+    foreach net {s vdd g} {
+        dict set owner [dict get $rename $net] [expr {$x0 + [dict get $bundle $net]}]
+    }
+    set tx [expr {$x0 + [dict get $bundle next]}]
     foreach net $trunk_order {
+        if {$net in {s vdd g}} continue
         dict set owner [dict get $rename $net] $tx
         incr tx 140
     }
+    lappend bundles [list $x0 s_$k g_$k]
     foreach r $rows {
         lassign $r lower y0 upper top
         channel $lower $y0 -1 150 $owner
@@ -295,21 +499,21 @@ proc colmem::column {k x y} {
             lappend used $net [dict get $owner $name]
         }
     }
-    return [list $used [expr {$tx + 300}] $y]
+    return [list $used [expr {$tx + 300}] $y [list [expr {$x0 + [dict get $bundle left]}] [expr {$x0 + [dict get $bundle right]}]]]
 }
 
 # MEMORY ARRAY
 # Sixteen W 8 units in a 4 x 4 common centroid, each column's four units
 # point-symmetric about the centre, inside a ring of dummies on vdd.
-proc colmem::array {x y suffix} {
+proc colmem::array {x y suffix owner} {
     set pattern {
         {0 1 2 3}
         {2 3 0 1}
         {1 0 3 2}
         {3 2 1 0}
     }
-    set pitch [expr {1086 + 380}]
-    set base $y
+    set lower_tracks [llength [order {vdd s_0 s_1 s_2 s_3}]]
+    set upper_tracks [llength [order {vdd g_0 g_1 g_2 g_3}]]
     set centres {}
     for {set r 0} {$r < 6} {incr r} {
         set devices {}
@@ -321,19 +525,50 @@ proc colmem::array {x y suffix} {
                 lappend devices [list xm_${r}_$c memory_unit s_$k g_$k vdd vdd]
             }
         }
-        set y0 [expr {$y + [depth 5 150]}]
+        set y0 [expr {$y + [depth $lower_tracks 150]}]
         lassign [row $devices $x $y0 380 $suffix] lower upper top end
-        channel $lower $y0 -1 150
-        channel $upper $top 1 150
-        set y [expr {$top + [depth 5 150] + 120}]
+        channel $lower $y0 -1 150 $owner
+        channel $upper $top 1 150 $owner
+        set y [expr {$top + [depth $upper_tracks 150] + 120}]
     }
     return $y
+}
+
+# JOGS
+# One shielded metal2 track a column from its bundle to its spine, {net
+# bundle_x spine_x} each.
+proc colmem::jogs {ends y} {
+    variable tracks
+    variable jogs
+    set entries [order [lmap end $ends {lindex $end 0}]]
+    set base [llength $tracks]
+    set i 0
+    foreach net $entries {
+        set ty [expr {$y + 150 + 100 * $i}]
+        set cover {}
+        set drops {}
+        if {[held $net]} {
+            foreach end $ends {
+                if {[lindex $end 0] eq $net} { set drops [lrange $end 1 2] }
+            }
+            dict set jogs $net [expr {$base + $i}]
+        } else {
+            foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+                if {$j >= 0 && $j < [llength $entries] && [held [lindex $entries $j]]} {
+                    lappend cover [expr {$base + $j}]
+                }
+            }
+        }
+        lappend tracks [list $net $ty {} {} $cover $drops]
+        incr i
+    }
+    return [expr {$y + [depth [llength $entries] 150]}]
 }
 
 # HOLD CAPACITORS
 # Top plate to its track through metal4, via3 and a metal3 pad; the pad keeps
 # 1.34 um from the MIM (capm.11). Bottom plate to vdd through a metal3 tab.
-proc colmem::caps {xs y nets} {
+proc colmem::caps {xs y nets owner} {
     variable cap_plate
     set terms {}
     foreach cx $xs net $nets {
@@ -342,15 +577,16 @@ proc colmem::caps {xs y nets} {
         lappend terms [list $net [expr {$cx + 300}] [expr {$y + 300}] metal4]
         lappend terms [list vdd [expr {$cx + 2800}] $y metal3]
     }
-    channel $terms $y -1 500
+    channel $terms $y -1 500 $owner
     return [expr {$y + [lindex $cap_plate 3]}]
 }
 
 # A trunk that climbs past a capacitor keeps 2 um from its plate, clear of
 # the 1.34 um that capm.11 asks from the MIM.
 proc colmem::clear {x1 x2 used} {
-    foreach x $used {
-        if {$x + 36 > $x1 - 400 && $x - 36 < $x2 + 400} { return 0 }
+    foreach range $used {
+        lassign $range lo hi
+        if {$hi > $x1 - 400 && $lo < $x2 + 400} { return 0 }
     }
     return 1
 }
@@ -360,6 +596,10 @@ proc draw_memories {x y} {
     set colmem::tracks {}
     set colmem::trunks {}
     set colmem::spans {}
+    set colmem::bundles {}
+    set colmem::spines {}
+    set colmem::jogs {}
+    set colmem::holes {}
     set previous [cellname list self]
     # created in memory, so that a stale rank_core_mem.mag is never read
     cellname create rank_core_mem
@@ -377,21 +617,42 @@ proc draw_memories {x y} {
     set up {}
     set top 0
     for {set k 0} {$k < 4} {incr k} {
-        lassign [colmem::column $k $cx [expr {$oy + 900}]] used cx ytop
+        lassign [colmem::column $k $cx [expr {$oy + 900}]] used cx ytop range
         set top [expr {max($top, $ytop)}]
+        lappend up $range
         foreach {net tx} $used {
             lappend climb($k) $net $tx
-            if {$net in {s g vdd}} { lappend up $tx }
         }
     }
     set width [expr {$cx - $ox}]
     set centre [expr {$ox + $width / 2}]
 
-    # array and capacitors about one centre
+    # spines beside the array, mirrored about the centre, clear of the bundles
+    set colmem::centre $centre
     set array_width [expr {6 * 1466 - 380}]
-    set lower_caps [expr {$top + 400 + [colmem::depth 3 500]}]
+    set reach [expr {$array_width / 2 + 660}]
+    while {![colmem::clear [expr {$centre - $reach - 780}] [expr {$centre - $reach + 260}] $up] ||
+           ![colmem::clear [expr {$centre + $reach - 260}] [expr {$centre + $reach + 780}] $up]} {
+        incr reach 20
+    }
+    set owner {}
+    set ends {}
+    set spine_vdd {}
+    foreach k {0 1 2 3} side {-1 -1 1 1} step {520 0 0 520} {
+        set x [expr {$centre + $side * ($reach + $step)}]
+        lappend colmem::spines [list $x g_$k]
+        colmem::trunk g_$k $x
+        dict set owner g_$k $x
+        lappend up [list [expr {$x - 260}] [expr {$x + 260}]]
+        lappend ends [list g_$k [dict get $climb($k) g] $x]
+        lappend spine_vdd [expr {$x - 180}]
+    }
+    set jog_top [colmem::jogs $ends [expr {$top + 400}]]
+
+    # array and capacitors about one centre
+    set lower_caps [expr {$jog_top + 400 + [colmem::depth [llength [colmem::order {g_0 vdd g_3}]] 500]}]
     set array_bottom [expr {$lower_caps + 2780 + 1100}]
-    set array_top [colmem::array [expr {$centre - $array_width / 2}] $array_bottom ""]
+    set array_top [colmem::array [expr {$centre - $array_width / 2}] $array_bottom "" $owner]
     set middle [expr {($array_bottom + $array_top - 120) / 2}]
     set upper_caps [expr {2 * $middle - $lower_caps - 2780}]
     set offset 1600
@@ -401,8 +662,9 @@ proc draw_memories {x y} {
     }
     set left [expr {$centre - $offset - 1390}]
     set right [expr {$centre + $offset - 1390}]
-    colmem::caps [list $left $right] $lower_caps {g_0 g_1}
-    set cap_top [colmem::caps [list $left $right] $upper_caps {g_2 g_3}]
+    # each capacitor on the side of its column's spine
+    colmem::caps [list $left $right] $lower_caps {g_0 g_3} $owner
+    set cap_top [colmem::caps [list $left $right] $upper_caps {g_1 g_2} $owner]
 
     # rails and trunks
     set rail_top [expr {$cap_top + 800}]
@@ -432,6 +694,10 @@ proc draw_memories {x y} {
                 }
             }
         }
+    }
+    foreach x $spine_vdd {
+        colmem::attach vdd $x [expr {$rail_top - 200}]
+        colmem::via via2 $x [expr {$rail_top - 200}] 28
     }
     colmem::route
 
