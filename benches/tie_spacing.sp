@@ -65,9 +65,6 @@ xlbr1 rb1 half 0 readout
 .include fixtures/column.sp
 .include fixtures/readout.sp
 
-* Digital outcomes and margins here read the same at reltol 1e-3 as at 1e-4.
-.options reltol=1e-3
-
 .control
 set num_threads=1
 save vdd dhia1 dhia3 dhib1 dhib3

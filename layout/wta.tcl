@@ -4,7 +4,7 @@ namespace eval wta {
     variable x0 0
     variable y0 0
     variable nets {vss vdd vcg vcs vbn vcn in0 in1 in2 in3 iwout win0 win1 win2 win3 \
-        floor fgate d0 d1 d2 d3 d4 d5 s0 s1 s2 s3}
+        floor fgate d0 d1 d2 d3 d4 d5 s0 s1 s2 s3 y0 y1 y2 y3 vcc ya}
     variable ports {in0 in1 in2 in3 iwout win0 win1 win2 win3 vcg vcs vbn vcn vdd vss}
     variable tracks {}
     variable vias {}
@@ -298,6 +298,7 @@ proc draw_wta {x y} {
     }
     lappend segments [list $nmos 10 2 vss vss {{vbn vcs} {vbn vcs}}]
     lappend segments [list $nmos 1 10 vss vss {{vbn fgate}}]
+    lappend segments [list $nmos 1 2 vss vss {{vbn vcc}}]
     set top [wta::row $segments $left [expr {$top + 300}]]
 
     # FOLLOWERS
@@ -320,7 +321,7 @@ proc draw_wta {x y} {
         set half {}
         foreach k {0 copy 1 2 3 3 2 1 0} {
             if {$k eq "copy"} {
-                lappend half [list s$r win$r]
+                lappend half [list s$r y$r]
             } else {
                 set i [expr {($r + $k) % 4}]
                 lappend half [list s$i s$i]
@@ -336,6 +337,20 @@ proc draw_wta {x y} {
         }
         set top [wta::row $segments $left [expr {$top + 300}]]
     }
+
+    # COPY CASCODES AND REPLICA
+    # units of W 5, two a device, mirrored about the replica cascode; each copy
+    # cascode has its own source, so each of its units is a segment of its own
+    set segments [list [list $pmos 2.5 0.5 vdd vdd [list $pdummy {ya ya}]]]
+    foreach i {0 1 2 3} {
+        lappend segments [list $pmos 2.5 0.5 y$i vdd [list [list vcc win$i]]]
+    }
+    lappend segments [list $pmos 2.5 0.5 ya vdd {{vcc vcc} {vcc vcc}}]
+    foreach i {3 2 1 0} {
+        lappend segments [list $pmos 2.5 0.5 y$i vdd [list [list vcc win$i]]]
+    }
+    lappend segments [list $pmos 2.5 0.5 vdd vdd [list {ya ya} $pdummy]]
+    set top [wta::row $segments $left [expr {$top + 300}]]
 
     # WINNER NODE CAPACITORS
     set top [wta::capacitors {in0 in1 in2 in3 floor} $left [expr {$top + 300}]]
