@@ -33,13 +33,13 @@ xdec win0 win1 win2 win3 dhi0 dhi1 dhi2 dhi3 dlo0 dlo1 dlo2 dlo3 vbn vdd 0 decid
 
 * WIRE ESTIMATES
 * wta is drawn inside rank_core, so its own wire loads live here
-cww0 in0 0 10f
-cww1 in1 0 10f
-cww2 in2 0 10f
-cww3 in3 0 10f
-cww4 xwta.floor 0 5f
-cwwg vc 0 20f
-cwws vc 0 15f
+cww0 in0 0 150f
+cww1 in1 0 150f
+cww2 in2 0 150f
+cww3 in3 0 150f
+cww4 xwta.floor 0 95f
+cwwg vc 0 110f
+cwws vc 0 110f
 
 * SEQUENCER INPUT LOADS
 cd0 dhi0 0 5f

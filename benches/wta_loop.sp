@@ -32,13 +32,13 @@ xoc iwout vcp od vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.
 
 * WIRE ESTIMATES
 * wta is drawn inside rank_core, so its own wire loads live here
-cww0 in0 0 10f
-cww1 in1 0 10f
-cww2 in2 0 10f
-cww3 in3 0 10f
-cww4 xwta.floor 0 5f
-cwwg wg 0 20f
-cwws ws 0 15f
+cww0 in0 0 150f
+cww1 in1 0 150f
+cww2 in2 0 150f
+cww3 in3 0 150f
+cww4 xwta.floor 0 95f
+cwwg wg 0 110f
+cwws ws 0 110f
 
 * REJECTION PARTS
 * The pairs are opened inside reject, so its threshold mirror, flag stage and

@@ -66,12 +66,14 @@ xk5 iwout vcn d5 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 
 xt vcs vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 bias units
 
 * WINNER NODE CAPACITORS
-* 0.3 pF a node holds the loop's crossover under the follower pole at fast_hot.
-* More would slow re-resolution after an exclusion.
-xq0 in0 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xq1 in1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xq2 in2 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xq3 in3 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xq4 floor vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ the floor's own loop needs the same pole
+* About 0.3 pF a node with the drawn wiring (0.15 pF on each input, 0.1 pF on
+* the floor) holds the loop's crossover under the follower pole at fast_hot.
+* More slows re-resolution after an exclusion: with 12 um plates a 2 uA
+* runner-up at slow_cold settled too late for the output and the flags.
+xq0 in0 vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xq1 in1 vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xq2 in2 vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xq3 in3 vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xq4 floor vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ the floor's own loop needs the same pole
 
 .ends

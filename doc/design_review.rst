@@ -149,8 +149,12 @@ that is not built yet is listed in ``signoff/pending``.
        about 1.2 V of source-drain voltage against the diodes' 0.4 to 0.5 V, so the high threshold sits near 30%
        of the winner's sense at fast_hot.
      - medium
-     - None while d* stays inside 0.05 uA; a copy held at the diode's source-drain voltage if it does not.
-     - ``decide_table`` prints ``copy_ratio`` and the threshold shares at every corner; ``tie`` prints
+     - d* on the extracted core passed 0.05 uA at slow_cold and fast_hot, so each copy now has a cascode whose
+       gate sits one sense-diode and one cascode Vsg below vdd, from a replica stack on one bias unit. The copy
+       ratio at full winner current reads 0.93, 0.90 and 0.87 (tt, slow_cold, fast_hot) and the high threshold
+       42%, 41% and 47% of the tail, against 34% to 22% before. On the schematic d* is 0.016, 0.025 and
+       0.009 uA.
+     - ``decide_table`` prints ``copy_ratio`` and the threshold shares at every corner; ``tie_spacing`` prints
        ``dstar_ua`` (row ``near_tie_spacing``)
    * - C2
      - The block benches were read by no row, so they did not run in CI, and three printed checks were judged by

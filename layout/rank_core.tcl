@@ -60,11 +60,27 @@ foreach net $mem_nets {
 
 # CHANNEL TRACKS
 # One metal2 track a net between the two regions: the WTA's own pins lowest,
-# the joining nets in the middle, the memories' pins nearest to them.
-set tracks {vbn vcn iwout win0 win1 win2 win3 in0 in1 in2 in3 col0 ex0 col1 ex1 col2 ex2 col3 ex3}
+# then the column lines, the exclusion lines and the joining nets nearest to
+# the memories. Column lines and joining nets have vss tracks between them.
+set tracks {vbn vcn iwout win0 win1 win2 win3 vss col0 vss col1 vss col2 vss col3 vss \
+    ex0 ex1 ex2 ex3 vss in0 vss in1 vss in2 vss in3 vss}
 set track_pitch 120
+set joining_pitch 240  ;# joining nets further from their shields, for less load
 set first_track [expr {$wta_height + 300}]
-set last_track [expr {$first_track + $track_pitch * ([llength $tracks] - 1)}]
+set ty $first_track
+set previous ""
+foreach net $tracks {
+    if {$previous ne ""} {
+        if {[string match in* $net] || [string match in* $previous]} {
+            incr ty $joining_pitch
+        } else {
+            incr ty $track_pitch
+        }
+    }
+    lappend track_y $ty
+    set previous $net
+}
+set last_track $ty
 # memories moved right by what they draw left of their origin
 set mem_x0 [expr {-[lindex $mem_box 0]}]
 set mem_y0 [expr {$last_track + 400}]
@@ -76,22 +92,42 @@ load rank_core
 getcell rank_core_wta child 0 0 parent 0 0
 getcell rank_core_mem child 0 0 parent $mem_x0 $mem_y0
 
-set i 0
-foreach net $tracks {
-    set ty [expr {$first_track + $track_pitch * $i}]
+# every track of a group spans the group's whole reach, so that the four
+# columns see the same metal; vss tracks end on the vss strap at the right
+set strap [expr {$right - 600}]
+foreach group {col ex in} {
+    set reach($group) 0
+    set start($group) $strap
+}
+foreach k {0 1 2 3} {
+    foreach group {col ex} {
+        set reach($group) [expr {max($reach($group), $mem_x0 + $mem_x($group$k))}]
+        set start($group) 0
+    }
+    set reach(in) [expr {max($reach(in), $mem_x0 + $mem_x(out$k))}]
+    set start(in) [expr {min($start(in), $wta_x(in$k))}]
+}
+
+set shield_tracks {}
+foreach net $tracks ty $track_y {
     set name $net
-    if {[string match in* $net]} {
+    set group [string trimright $net 0123]
+    if {$net eq "vss"} {
+        lappend shield_tracks $ty
+        core::rect metal2 0 [expr {$ty - 32}] $strap [expr {$ty + 32}]
+        continue
+    }
+    if {$group eq "in"} {
         set name out[string index $net end]
-        set lo $wta_x($net)
-        set hi [expr {$mem_x0 + $mem_x($name)}]
     } else {
-        set lo 0
-        if {[info exists wta_x($net)]} {
-            set hi $wta_x($net)
-        } else {
-            set hi [expr {$mem_x0 + $mem_x($net)}]
-        }
         core::pin $net metal2 0 [expr {$ty - 32}] 100 [expr {$ty + 32}]
+    }
+    if {[info exists reach($group)]} {
+        set lo $start($group)
+        set hi $reach($group)
+    } elseif {[info exists wta_x($net)]} {
+        set lo 0
+        set hi $wta_x($net)
     }
     core::rect metal2 [expr {max(0, $lo - 46)}] [expr {$ty - 32}] [expr {$hi + 46}] [expr {$ty + 32}]
     # risers from the WTA's top edge and from the memories' bottom edge
@@ -105,7 +141,13 @@ foreach net $tracks {
         core::rect metal3 [expr {$x - 36}] [expr {$ty - 40}] [expr {$x + 36}] [expr {$mem_y0 + 80}]
         core::via2 $x $ty
     }
-    incr i
+}
+
+# SHIELD RISERS
+# the WTA's shield trunks climb on beside the joining nets' risers
+foreach x [wta::shield_x] {
+    core::rect metal3 [expr {$x - 50}] [expr {$wta_height - 100}] [expr {$x + 50}] [expr {[lindex $shield_tracks end] + 40}]
+    foreach ty $shield_tracks { core::via2 $x $ty }
 }
 
 # COMMON NODE

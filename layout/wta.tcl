@@ -6,6 +6,9 @@ namespace eval wta {
     variable nets {vss vdd vcg vcs vbn vcn in0 in1 in2 in3 iwout win0 win1 win2 win3 \
         floor fgate d0 d1 d2 d3 d4 d5 s0 s1 s2 s3 y0 y1 y2 y3 vcc ya}
     variable ports {in0 in1 in2 in3 iwout win0 win1 win2 win3 vcg vcs vbn vcn vdd vss}
+    variable shielded {in0 in1 in2 in3}  ;# vss on both sides, on trunks and tracks
+    variable trunk_gap 400  ;# centre to centre beside a shielded trunk, for less load
+    variable track_gap 200  ;# beside a shielded track; deeper bands lengthen gate stubs side by side
     variable tracks {}
     variable vias {}
     variable right 0
@@ -47,9 +50,63 @@ proc wta::paint_vias {} {
     }
 }
 
-proc wta::trunk_x {net} {
+# SHIELDS
+# A shield is a vss trunk or track beside a shielded net, one on each side.
+proc wta::guard {nets} {
+    variable shielded
+    set out {}
+    foreach net $nets {
+        if {$net in $shielded} {
+            if {[lindex $out end] ne "shield"} { lappend out shield }
+            lappend out $net shield
+        } else {
+            lappend out $net
+        }
+    }
+    return $out
+}
+
+# track or trunk offsets along a guarded list, 1 um apart and further
+# beside a shielded net
+proc wta::offsets {entries gap} {
+    variable shielded
+    set offset 0
+    set previous ""
+    set result {}
+    foreach net $entries {
+        if {$previous ne ""} {
+            if {$net in $shielded || $previous in $shielded} {
+                incr offset $gap
+            } else {
+                incr offset 200
+            }
+        }
+        lappend result $offset
+        set previous $net
+    }
+    return $result
+}
+
+proc wta::slots {} {
     variable nets
-    return [expr {200 + 200 * [lsearch -exact $nets $net]}]
+    set slots {}
+    set entries [guard $nets]
+    foreach net $entries offset [offsets $entries $wta::trunk_gap] {
+        lappend slots $net [expr {200 + $offset}]
+    }
+    return $slots
+}
+
+proc wta::trunk_x {net} {
+    return [dict get [slots] $net]
+}
+
+proc wta::shield_x {} {
+    set xs {}
+    foreach {net x} [slots] {
+        if {$net eq "shield"} { lappend xs $x }
+    }
+    return $xs
 }
 
 # kit device by its fixed box's lower-left corner
@@ -114,6 +171,7 @@ proc wta::segment {dev w l source bulk units x y} {
 # one metal2 track a net, stubs on metal1 or metal3
 proc wta::band {requests nets base direction layer} {
     variable tracks
+    variable shielded
     if {$layer eq "metal1"} {
         set kind via1
         set half 23
@@ -121,9 +179,18 @@ proc wta::band {requests nets base direction layer} {
         set kind via2
         set half 50
     }
-    set i 0
+    # shielded tracks nearest the devices, so that their stubs run only a
+    # short way beside other nets' stubs
+    set made {}
+    set first {}
+    set rest {}
     foreach net $nets {
-        set ty [expr {$base + $direction * (150 + 200 * $i)}]
+        if {$net in $shielded} { lappend first $net } else { lappend rest $net }
+    }
+    set entries [guard [concat $first $rest]]
+    set offsets [offsets $entries $wta::track_gap]
+    foreach net $entries offset $offsets {
+        set ty [expr {$base + $direction * (150 + $offset)}]
         set xmax 0
         foreach r $requests {
             lassign $r rx ry rnet
@@ -133,10 +200,33 @@ proc wta::band {requests nets base direction layer} {
             via $kind $rx $ty
             set xmax [expr {max($xmax, $rx + 50)}]
         }
-        lappend tracks [list $net $ty $xmax]
-        incr i
+        lappend made [list $net $ty $xmax]
     }
-    return [expr {$base + $direction * (200 * $i + 100)}]
+    # shielded tracks of one length, each shield as long as its neighbours
+    set reach 0
+    foreach t $made {
+        lassign $t net ty xmax
+        if {$net in $shielded} { set reach [expr {max($reach, $xmax - [trunk_x $net])}] }
+    }
+    for {set k 0} {$k < [llength $made]} {incr k} {
+        lassign [lindex $made $k] net ty xmax
+        if {$net in $shielded} {
+            lset made $k 2 [expr {[trunk_x $net] + $reach}]
+        }
+    }
+    for {set k 0} {$k < [llength $made]} {incr k} {
+        lassign [lindex $made $k] net ty xmax
+        if {$net eq "shield"} {
+            foreach n [list [expr {$k - 1}] [expr {$k + 1}]] {
+                if {$n >= 0 && $n < [llength $made]} {
+                    set xmax [expr {max($xmax, [lindex $made $n 2])}]
+                }
+            }
+            lset made $k 2 $xmax
+        }
+    }
+    lappend tracks {*}$made
+    return [expr {$base + $direction * ([lindex $offsets end] + 300)}]
 }
 
 proc wta::nets_of {requests} {
@@ -156,7 +246,7 @@ proc wta::row {segments x y} {
             if {[lindex $unit 0] ni $gates} { lappend gates [lindex $unit 0] }
         }
     }
-    set device_y [expr {$y + 200 * [llength $gates] + 300}]
+    set device_y [expr {$y + [lindex [offsets [guard $gates] $wta::track_gap] end] + 500}]
     set up {}
     set down {}
     set top $device_y
@@ -176,25 +266,29 @@ proc wta::row {segments x y} {
 # Top plates reach metal3 through metal4 and a via3 2 um above the bottom
 # plate, clear of the plate's spacing to unrelated metal3.
 proc wta::capacitors {top_nets x y} {
+    set side 9
+    set half [expr {round($side * 100)}]
+    # the bottom plate reaches 186 past the top plate, beyond the fixed box
+    set reach [expr {$half + 186}]
+    set edge [expr {$half + 40}]
     set up {}
     set down {}
     set plate_y [expr {$y + 450}]
     foreach net $top_nets {
-        lassign [place sky130_fd_pr__cap_mim_m3_1 {w 12 l 12} $x $plate_y] fxl fyl
-        # the bottom plate reaches 1386 either side of the origin, past the fixed box
+        lassign [place sky130_fd_pr__cap_mim_m3_1 [list w $side l $side] $x $plate_y] fxl fyl
         set ox [expr {$x - $fxl}]
         set oy [expr {$plate_y - $fyl}]
         set plate_x [expr {$ox - 146}]
-        set via_y [expr {$oy + 1240 + 400}]
-        rect metal4 [expr {$plate_x - 50}] [expr {$oy + 1000}] [expr {$plate_x + 50}] $via_y
+        set via_y [expr {$oy + $edge + 400}]
+        rect metal4 [expr {$plate_x - 50}] [expr {$oy + $half - 200}] [expr {$plate_x + 50}] $via_y
         via via3 $plate_x $via_y
         lappend up [list $plate_x $via_y $net]
-        lappend down [list $ox [expr {$oy - 1240}] vss]
-        set x [expr {$ox + 2 * 1386 + 600 + $fxl}]
+        lappend down [list $ox [expr {$oy - $edge}] vss]
+        set x [expr {$ox + 2 * $reach + 600 + $fxl}]
     }
-    set wta::right [expr {max($wta::right, $ox + 1386)}]
+    set wta::right [expr {max($wta::right, $ox + $reach)}]
     band $down {vss} [expr {$plate_y - 100}] -1 metal3
-    return [band $up $top_nets [expr {$plate_y + 2480 + 500}] 1 metal3]
+    return [band $up $top_nets [expr {$plate_y + 2 * $edge + 500}] 1 metal3]
 }
 
 # TRUNKS AND RAILS
@@ -202,11 +296,18 @@ proc wta::trunks {top} {
     variable tracks
     variable nets
     variable ports
+    variable shielded
     variable right
     set rail 600
     set height [expr {$top + 300 + $rail}]
     rect metal2 0 0 $right $rail
     rect metal2 0 [expr {$height - $rail}] $right $height
+    # shielded trunks all start at the lowest of their tracks
+    set shielded_low {}
+    foreach t $tracks {
+        lassign $t tnet ty
+        if {$tnet in $shielded && ($shielded_low eq "" || $ty < $shielded_low)} { set shielded_low $ty }
+    }
     foreach net $nets {
         set tx [trunk_x $net]
         set low {}
@@ -226,8 +327,23 @@ proc wta::trunks {top} {
         if {$net eq "vdd"} {
             foreach ry {150 450} { via via2 $tx [expr {$height - $ry}] }
         }
+        if {$net in $shielded} { set low $shielded_low }
         if {$net in $ports} { set high [expr {$height - 100}] }
         rect metal3 [expr {$tx - 50}] [expr {$low - 50}] [expr {$tx + 50}] [expr {$high + 50}]
+    }
+    # shield trunks from the vss rail to the top edge, tied to every shield track
+    set shields [shield_x]
+    foreach t $tracks {
+        lassign $t tnet ty xmax
+        if {$tnet ne "shield"} continue
+        rect metal2 [expr {[lindex $shields 0] - 45}] [expr {$ty - 50}] $xmax [expr {$ty + 50}]
+        foreach sx $shields {
+            if {$sx < $xmax} { via via2 $sx $ty }
+        }
+    }
+    foreach sx $shields {
+        foreach ry {150 450} { via via2 $sx $ry }
+        rect metal3 [expr {$sx - 50}] 50 [expr {$sx + 50}] [expr {$height - 50}]
     }
     return $height
 }
@@ -275,7 +391,7 @@ proc draw_wta {x y} {
     set wta::vias {}
     set wta::right 0
     set wta::count 0
-    set left [expr {200 * [llength $wta::nets] + 600}]
+    set left [expr {[lindex [wta::slots] end] + 800}]
     set nmos sky130_fd_pr__nfet_01v8
     set native sky130_fd_pr__nfet_03v3_nvt
     set pmos sky130_fd_pr__pfet_01v8_lvt

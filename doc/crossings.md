@@ -35,7 +35,7 @@ A missed row is a result. The script exits non-zero only when a run gives no fig
 
 ## Results
 
-Two rows are missed. Both are listed under "Misses" with their figures.
+The first pass missed two rows. The rejection pair's loop was mended and is met at every crossing now; the column memory error stays missed at `ff_passives_high`. Both are listed under "Misses". The `wta_loop` and `outmirror_stage` rows of the table are from the runs after the mends below; every other row is from the first pass.
 
 | Row | Figure | Limit | ss_1v62_hot | ff_1v62_hot | ff_1v98_cold | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|---|---|
@@ -49,8 +49,8 @@ Two rows are missed. Both are listed under "Misses" with their figures.
 | decision_margin | `decide_table.decision_margin_pct` (%) | at least 5 | 39.8 | 35.3 | 40.0 | 40.0 | 32.6 |
 | tie_low_threshold | `decide_table.ties_pass_low` | at least 1 | 1 | 1 | 1 | 1 | 1 |
 | winner_node | `decide_table.winner_node_v_20` (V) | at most 1.05 | 0.650 | 0.492 | 0.719 | 0.899 | 0.461 |
-| output_mirror_error | `outmirror_stage.error_ua` (uA) | at most 0.12 | 0.013 | 0.093 | 0.040 | 0.0056 | 0.1187 |
-| wta_stability | `wta_loop.phase_margin_deg` (deg) | at least 45 | 60.0 | 51.2 | **42.8 missed** | 45.8 | 55.6 |
+| output_mirror_error | `outmirror_stage.error_ua` (uA) | at most 0.12 | 0.030 | 0.065 | 0.019 | 0.0067 | 0.080 |
+| wta_stability | `wta_loop.phase_margin_deg` (deg) | at least 45 | 59.9 | 52.9 | 51.2 | 53.3 | 61.1 |
 | loop_bench_flags | `wta_loop.flags_correct` | at least 1 | 1 | 1 | 1 | 1 | 1 |
 | sequencer_cosim | `seq_cosim.ok` | at least 1 | 1 | 1 | 1 | 1 | 1 |
 | (nominal ranking) | `rank_op.ranked` | 1 | 1 | 1 | 1 | 1 | 1 |
@@ -70,20 +70,32 @@ The only rows on `rank_op.ranked` are the mismatch rows, so no row judges the no
   At the CI corner fast_hot the row is already missed (0.132 uA, on the pending list), and the 2 uA output after 20 uA reads 0.123 uA high there, so high passives add about 0.07 uA to it.
   The same 2 uA error reaches the channel, where `accuracy` reads its 2 uA outputs 0.24 to 0.25 uA high at this corner.
   The figure was made by `signoff sim crossings/crossings.toml column --corner ff_passives_high -j 1 --out build/crossings/column/ff_passives_high`, with every cell on its schematic.
-- `wta_stability` misses at `ff_1v98_cold` with 42.8 deg against at least 45 deg.
+- `wta_stability` missed at `ff_1v98_cold` with 42.8 deg against at least 45 deg (mended, see below).
   The lowest loop is the absolute rejection pair with 22 uA at its input (`phase_margin_a_20` = 42.79 deg).
   The relative pair with 22 and 18.5 uA at its inputs is also below 45 deg (`phase_margin_r_10` and `phase_margin_r_0`, both 43.50 deg), and with 20 and 20 uA it reads 46.2 deg.
   The WTA winner loop itself keeps at least 54.7 deg there.
   At fast_hot the same absolute pair loop reads 48.3 deg, so the cold fast corner takes about 5.5 deg from it.
   The figure was made by `signoff sim crossings/crossings.toml wta_loop --corner ff_1v98_cold -j 1 --out build/crossings/wta_loop/ff_1v98_cold`, with every cell on its schematic.
 
+## Mends after the first pass
+
+- The winner-node capacitors of the rejection pair (`wta2`) grew from 6.5 to 7.5 um a side. `wta_loop` then reads 51.2 deg at `ff_1v98_cold` (42.8 before), and 57.1, 61.1 and 53.3 deg at tt, slow_cold and fast_hot. The case stays in CI as the row `wta_stability_fast_cold` (`wta_loop` at fast_hot with the temperature at -40 C).
+- The output mirror's diode and copy devices went from W 10, L 1 to W 20, L 2 (see `doc/failures.md`), which mends `output_mirror_error` at fast_hot (0.125 to 0.085 uA) and lowers it at `ff_passives_high` (0.119 to 0.080 uA).
+
+Both were rerun at every crossing, on the schematic, by
+
+```
+sh crossings/run.sh --one wta_loop CORNER
+sh crossings/run.sh --one outmirror_stage CORNER
+```
+
+which prints the rows of the run and keeps its log in `build/crossings/BENCH.CORNER.log`. The figures are in the table above.
+
 ## Close to their limits
 
 These rows are met with little left:
 
-- `output_mirror_error` at `ff_passives_high` reads 0.1187 uA against 0.12 uA, set by the 20 uA copy (the 2 uA copy reads 0.043 uA). At fast_hot this row is missed with 0.125 uA.
 - `switch_overdrive` at `ss_passives_low` reads 0.126 V against 0.1 V, set by the output switch, with the gate and inner switches at 0.127 V.
-- `wta_stability` at `ss_passives_low` reads 45.8 deg, again on the absolute pair at 22 uA.
 - `column_memory_error` at `ff_1v62_hot` reads 0.102 uA, on the 2 uA output after 20 uA.
 
 ## Comparison runs at the CI corners
@@ -110,4 +122,4 @@ signoff sim crossings/crossings.toml accuracy --corner ff_passives_high -j 1 --o
 | `ss_passives_low` | 0.164 | 0.101 |
 | `ff_passives_high` | 0.537 | 0.250 |
 
-At `ff_passives_high` the extracted core reads every 2 uA output 0.51 to 0.54 uA high and the 3 uA output 0.46 uA high, while the 20 uA outputs stay within 0.16 uA. The row still holds there, with 0.063 uA left. No other crossing was run on the extracted core.
+At `ff_passives_high` the extracted core reads every 2 uA output 0.51 to 0.54 uA high and the 3 uA output 0.46 uA high, while the 20 uA outputs stay within 0.16 uA. The row still holds there, with 0.063 uA left. No other crossing was run on the extracted core. Both runs predate the shielded hold nodes and the cascoded sense copies of the present layout.
