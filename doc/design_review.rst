@@ -198,7 +198,7 @@ that is not built yet is listed in ``signoff/pending``.
    * - C8
      - At fast_hot the winner node is 0.29 V at 2 uA, so the input cascode runs in triode there.
      - low
-     - None; C1 changed nothing. ``output_accuracy`` is met at fast_hot.
+     - None; the sense-copy cascodes of C1 leave the winner node as it was. ``output_accuracy`` is met at fast_hot.
      - ``decide_table`` prints ``winner_node_v_2``; ``accuracy`` at fast_hot
    * - C9
      - ``dhi`` and ``dlo`` enter registers with no synchroniser.

@@ -50,4 +50,6 @@ Attempts, each with `signoff sim` of `tie_spacing` on the extracted core:
 - Hold nodes shielded by vdd tracks and routed alike in every column: the held gates of columns 1 and 3 now agree within 0.08 mV (0.43 mV before) and the extracted accuracy at fast_hot falls from 0.448 to 0.232 uA, but d* stays near the figures above, since the WTA inputs still differ.
 - WTA inputs balanced in `layout/wta.tcl` and `layout/rank_core.tcl`: vss shields between the input trunks and between their channel tracks, and every input and column-line track drawn to the same length. The four inputs now carry 152.0 to 152.6 fF of wiring (124 to 152 fF before), neighbouring inputs couple by 1.6 fF (29 to 40 fF before), and the column lines carry 82.2 to 82.9 fF (49 to 77 fF before). d* reads 0.019, 0.041 and 0.025 uA at tt, slow_cold and fast_hot on the extracted core, inside its 0.05 uA line. This is the fix.
 
-The same couplings slowed the re-resolution after an exclusion. With the hold nodes shielded but the inputs not yet balanced, an excluded winner's node fell by about 0.7 V and pulled its neighbour down through 30 to 40 fF, so at slow_cold the 2 uA outputs after an exclusion read up to 0.28 uA low in `accuracy` and the relative flag of a lone 2.5 uA peak (frame 6 of `flags`) was raised, a miss of the locked `flags` row. Both were run again on the balanced core (see the results in the README).
+## Late re-resolution at slow_cold on the extracted core
+
+Once the WTA inputs carried their drawn wiring (0.15 pF each, on top of 0.29 pF of MIM), a 2 uA runner-up at slow_cold had not finished winning when its output was held. `accuracy` read the 2 uA outputs up to 0.23 uA low there (1.77 to 1.89 uA), and the relative flag of a lone 2.5 uA peak (frame 6 of `flags`) was raised, a miss of the `flags` row at slow_cold. The winner-node capacitors were sized for 0.3 pF a node with 10 fF of estimated wiring. They are now 9 um a side, so that a node holds about 0.32 pF with its wiring, and the loop benches carry the extracted loads (`wta_loop` 53.6 deg at fast_hot, 51.2 deg at ff, 1.98 V, -40 C, schematic with those loads). On the extracted core `flags` is met at every corner and `accuracy` reads 0.130 uA at slow_cold, with its 2 uA outputs at 1.99 to 2.02 uA (`signoff run signoff/ermine.toml`).
