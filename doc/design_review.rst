@@ -152,8 +152,9 @@ that is not built yet is listed in ``signoff/pending``.
      - d* on the extracted core passed 0.05 uA at slow_cold and fast_hot, so each copy now has a cascode whose
        gate sits one sense-diode and one cascode Vsg below vdd, from a replica stack on one bias unit. The copy
        ratio at full winner current reads 0.93, 0.90 and 0.87 (tt, slow_cold, fast_hot) and the high threshold
-       42%, 41% and 47% of the tail, against 34% to 22% before. On the schematic d* is 0.016, 0.025 and
-       0.009 uA.
+       42%, 41% and 47% of the tail, against 34% to 22% before. d* is 0.013, 0.019 and 0.009 uA on the
+       schematic, and 0.031, 0.031 and 0.025 uA on the extracted core once its WTA inputs were balanced
+       (``doc/failures.md``).
      - ``decide_table`` prints ``copy_ratio`` and the threshold shares at every corner; ``tie_spacing`` prints
        ``dstar_ua`` (row ``near_tie_spacing``)
    * - C2
