@@ -16,7 +16,8 @@ vh0 h0_in 0 {vdd}
 
 .include fixtures/testbed.sp
 
-* Digital outcomes and margins here read the same at reltol 1e-3 as at 1e-4.
+* Judged on outcomes that read the same at reltol 1e-3 as at 1e-4 (README,
+* Simulation settings).
 .options reltol=1e-3
 
 .control

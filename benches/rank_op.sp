@@ -96,7 +96,8 @@ xlbr1 rb1 half 0 readout
 .include fixtures/column.sp
 .include fixtures/readout.sp
 
-* Digital outcomes and margins here read the same at reltol 1e-3 as at 1e-4.
+* Judged on outcomes that read the same at reltol 1e-3 as at 1e-4 (README,
+* Simulation settings).
 .options reltol=1e-3
 
 .control

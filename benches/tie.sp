@@ -35,9 +35,6 @@ vh0 h0_in 0 {vdd}
 
 .include fixtures/testbed.sp
 
-* Digital outcomes and margins here read the same at reltol 1e-3 as at 1e-4.
-.options reltol=1e-3
-
 .control
 set num_threads=1
 save vdd code0_1 code0_0 code1_1 code1_0 code2_1 code2_0 code3_1 code3_0

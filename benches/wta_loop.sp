@@ -30,8 +30,10 @@ xdec win0 win1 win2 win3 dhi0 dhi1 dhi2 dhi3 dlo0 dlo1 dlo2 dlo3 vbn vdd 0 decid
 xod od iwout vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ output mirror input
 xoc iwout vcp od vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* WIRE ESTIMATES
-* wta is drawn inside rank_core, so its own wire loads live here
+* WIRING LOADS
+* wta is drawn inside rank_core, so its wiring lives here, rounded from the
+* extracted core (152 fF on each input, 97 fF on the floor, 219 fF on the
+* joined common node, split over its two sides of the loop break).
 cww0 in0 0 150f
 cww1 in1 0 150f
 cww2 in2 0 150f

@@ -78,7 +78,7 @@ The column memory error misses its 0.12 uA line at fast_hot through the cascode'
 
 ## Simulation settings
 
-Every deck runs with gear integration at reltol 1e-4. The decks that judge digital outcomes or margins (`rank_op`, `flags`, `tie`, `power`) set 1e-3 for speed; their figures were compared at both settings (`rank_op` margin 5.8441 and 5.8438 uA at slow_cold, `power` 1.88343 and 1.88349 mW at tt). The decks that read small current errors stay at 1e-4, because at 1e-3 the `column` error at fast_hot read 0.111 uA against 0.132 uA at 1e-4 and 0.134 uA at 1e-5, and `tie_spacing` moved by a step of its search.
+Every deck runs with gear integration at reltol 1e-4. Three decks set 1e-3 for speed, after their figures were compared at both settings: `rank_op` (margin 5.8441 and 5.8438 uA, re-resolution 12 and 12 ns, slow_cold, nominal devices), `power` (1.88343 and 1.88349 mW at tt) and `flags` (the same seven flag pairs at slow_cold on the extracted core). These comparisons were made before the last layout changes and were not repeated. The decks that read small current errors stay at 1e-4, because at 1e-3 the `column` error at fast_hot read 0.111 uA against 0.132 uA at 1e-4 and 0.134 uA at 1e-5, and `tie_spacing` moved by a step of its search.
 
 ## Phases
 

@@ -35,7 +35,7 @@ A missed row is a result. The script exits non-zero only when a run gives no fig
 
 ## Results
 
-The first pass missed two rows. The rejection pair's loop was mended and is met at every crossing now; the column memory error stays missed at `ff_passives_high`. Both are listed under "Misses". The `wta_loop` and `outmirror_stage` rows of the table are from the runs after the mends below; every other row is from the first pass.
+The first pass missed two rows. The rejection pair's loop was mended and is met at every crossing now; the column memory error stays missed at `ff_passives_high`. Both are listed under "Misses". The `outmirror_stage` rows of the table are from the runs after the mends below. The `wta_loop` and `decide_table` rows are from a last pass made after the sense copies were cascoded, the winner-node capacitors cut to 9 um and the loop benches given the extracted wiring loads (see `doc/failures.md`), by `sh crossings/run.sh --one BENCH CORNER` at each crossing. Every other row is from the first pass, before those changes to `wta`.
 
 | Row | Figure | Limit | ss_1v62_hot | ff_1v62_hot | ff_1v98_cold | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|---|---|
@@ -46,11 +46,11 @@ The first pass missed two rows. The rejection pair's loop was mended and is met 
 | overflow_leak | `column.overflow_na` (nA) | at most 20 | 2.65 | 5.76 | 0.076 | 0.085 | 2.01 |
 | switch_overdrive | `switch_sweep.overdrive_min_v` (V) | at least 0.1 | 0.346 | 0.507 | 0.461 | 0.126 | 0.678 |
 | winner_decisions | `decide_table.decisions_correct` | at least 1 | 1 | 1 | 1 | 1 | 1 |
-| decision_margin | `decide_table.decision_margin_pct` (%) | at least 5 | 39.8 | 35.3 | 40.0 | 40.0 | 32.6 |
+| decision_margin | `decide_table.decision_margin_pct` (%) | at least 5 | 39.9 | 37.1 | 40.0 | 40.0 | 36.2 |
 | tie_low_threshold | `decide_table.ties_pass_low` | at least 1 | 1 | 1 | 1 | 1 | 1 |
 | winner_node | `decide_table.winner_node_v_20` (V) | at most 1.05 | 0.650 | 0.492 | 0.719 | 0.899 | 0.461 |
 | output_mirror_error | `outmirror_stage.error_ua` (uA) | at most 0.12 | 0.030 | 0.065 | 0.019 | 0.0067 | 0.080 |
-| wta_stability | `wta_loop.phase_margin_deg` (deg) | at least 45 | 59.9 | 52.9 | 51.2 | 53.3 | 61.1 |
+| wta_stability | `wta_loop.phase_margin_deg` (deg) | at least 45 | 57.8 | 53.1 | 51.2 | 53.3 | 59.0 |
 | loop_bench_flags | `wta_loop.flags_correct` | at least 1 | 1 | 1 | 1 | 1 | 1 |
 | sequencer_cosim | `seq_cosim.ok` | at least 1 | 1 | 1 | 1 | 1 | 1 |
 | (nominal ranking) | `rank_op.ranked` | 1 | 1 | 1 | 1 | 1 | 1 |

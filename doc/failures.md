@@ -43,11 +43,11 @@ Attempts on the `outmirror_stage` deck (schematic):
 
 ## Near ties decided early on the extracted core
 
-On the first drawn core, `tie_spacing` read d* of 0.041, 0.094 and 0.156 uA at tt, slow_cold and fast_hot, against about 0.05 uA on the schematic, and each corner favoured one column: column 3 at slow_cold, column 1 at fast_hot. The sequencer registers the decisions 375 ns after the memories' outputs open, and a near tie has not settled by then. Unequal wiring on the WTA inputs (122 to 149 fF, growing with the column number, plus 26 to 37 fF between neighbouring inputs) and on the hold nodes gives one column a head start. Read 1.1 us later, the same extracted core gives 0.044 uA at slow_cold.
+On the first drawn core, `tie_spacing` read d* of 0.041, 0.094 and 0.156 uA at tt, slow_cold and fast_hot, against about 0.05 uA on the schematic, and each corner favoured one column: column 3 at slow_cold, column 1 at fast_hot. The sequencer registers the decisions 375 ns after the memories' outputs open, and a near tie has not settled by then. Unequal wiring on the WTA inputs (122 to 149 fF, growing with the column number, plus 26 to 37 fF between neighbouring inputs) and on the hold nodes gives one column a head start. On the core with shielded hold nodes (second attempt below, 0.125 uA at slow_cold), the same search with the decisions read 1.1 us later gave 0.044 uA, and with every coupling of the WTA inputs moved to ground it gave 0.066 uA (both by ngspice on edited copies of the extracted netlist).
 
 Attempts, each with `signoff sim` of `tie_spacing` on the extracted core:
 - Sense copies cascoded (C1 in `doc/design_review.rst`): 0.016, 0.025 and 0.009 uA on the schematic; 0.038, 0.078 and 0.069 uA extracted.
-- Hold nodes shielded by vdd tracks and routed alike in every column: the held gates of columns 1 and 3 now agree within 0.08 mV (0.43 mV before) and the extracted accuracy at fast_hot falls from 0.448 to 0.232 uA, but d* stays near the figures above, since the WTA inputs still differ.
+- Hold nodes shielded by vdd tracks and routed alike in every column: the held gates of columns 1 and 3 now agree within 0.08 mV (0.43 mV before) and the extracted accuracy at fast_hot falls from 0.448 to 0.232 uA, but d* reads 0.050, 0.125 and 0.138 uA, since the WTA inputs still differ.
 - WTA inputs balanced in `layout/wta.tcl` and `layout/rank_core.tcl`: vss shields between the input trunks and between their channel tracks, and every input and column-line track drawn to the same length. The four inputs now carry 152.0 to 152.6 fF of wiring (124 to 152 fF before), neighbouring inputs couple by 1.6 fF (29 to 40 fF before), and the column lines carry 82.2 to 82.9 fF (49 to 77 fF before). d* reads 0.019, 0.041 and 0.025 uA at tt, slow_cold and fast_hot on the extracted core, inside its 0.05 uA line, and 0.031, 0.031 and 0.025 uA with the smaller winner-node capacitors below. This is the fix.
 
 ## Late re-resolution at slow_cold on the extracted core
