@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout-plot rtl-test signoff test channel crossings pending clean
+.PHONY: all build layout-plot rtl-test measure-test signoff test channel crossings pending clean
 
 all: build
 
@@ -27,6 +27,10 @@ layout-plot: build/gds/rank_core.gds
 rtl-test: build
 	sh tests/rtl/run.sh
 
+measure-test:
+	python3 -m unittest discover -s tests/model -p "test_*.py"
+	sh tests/flow/run.sh
+
 # SIGN-OFF ON EVERY CONFIGURATION
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
@@ -37,7 +41,7 @@ pending:
 	@echo "Open rows and unbuilt parts (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$' | sed 's/^/  /'
 
-test: rtl-test signoff pending
+test: rtl-test measure-test signoff pending
 
 # MAIN JOB: ONE FRAME OF THE CHANNEL AT TYPICAL
 channel: build
