@@ -16,7 +16,7 @@ xf0 vdd in0 vcs vss sky130_fd_pr__nfet_03v3_nvt w=48 l=0.55 ad=13.92 as=13.92 pd
 xf1 vdd in1 vcs vss sky130_fd_pr__nfet_03v3_nvt w=48 l=0.55 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * TAIL
-xt vcs vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ 30 bias units, phase margin at fast_hot
+xt vcs vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 bias units: 46.6 deg at ff, 1.98 V, -40 C; 30 cost 0.36 mW more
 
 * WINNER NODE CAPACITORS
 * 7.5 um a side: 6.5 left 42.8 deg at ff, 1.98 V, -40 C with 22 uA at an input

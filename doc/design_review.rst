@@ -185,13 +185,16 @@ that is not built yet is listed in ``signoff/pending``.
    * - C5
      - The only planted fault was in the logic.
      - medium
-     - A circuit fault: the floor cell's bias device drawn at L 1 in place of L 10.
-     - ``[[fault]]`` on row ``winner_decisions``
+     - A circuit fault: the floor cell's bias device drawn at L 1 in place of L 10. A second, through the
+       model: the output-mirror copy device drawn 21 um wide against the 20 um diode.
+     - ``[[fault]]`` on rows ``winner_decisions`` and ``model_output_error``
    * - C6
      - Supply power is 1.89 mW at tt against a 1.2 mW design target; the rejection tails dominate the excess.
      - medium
-     - Taken up with the model and the datasheet.
-     - ``power``
+     - Rejection tails cut from 30 to 10 bias units each (150 to 50 uA): 1.44 mW at tt on the extracted core,
+       with every rejection loop at 46.6 deg or more. The rest stands above the 1.2 mW target; the datasheet
+       tabulates the current by block.
+     - ``power``, ``power_blocks``, ``wta_loop``, ``flags``
    * - C7
      - Below the floor current (about 1.3 uA) a column can be reported as ranked with the floor's current.
      - low

@@ -325,7 +325,7 @@ def sweep_frames():
 
 # BENCH
 
-def main():
+def main(sweep_only=False):
     run_dir = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "model_bench")
     os.makedirs(run_dir, exist_ok=True)
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
@@ -333,7 +333,8 @@ def main():
     jobs = []
     for name in BLOCK_DECKS:
         jobs.append((compose(os.path.join(MODEL, "blocks", f"{name}.sp"), run_dir, name), name))
-    for name in FRAME_DECKS:
+    frame_decks = [] if sweep_only else FRAME_DECKS
+    for name in frame_decks:
         jobs.append((compose(os.path.join(ROOT, "benches", f"{name}.sp"), run_dir, name), name))
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         logs = dict(zip([name for _, name in jobs],
@@ -352,7 +353,7 @@ def main():
     # model against transistors, same frames
     differences = []
     mismatches = 0
-    for name in FRAME_DECKS:
+    for name in frame_decks:
         deck = os.path.join(ROOT, "benches", f"{name}.sp")
         outputs, codes = transistor_frames(logs[name])
         frames = deck_frames(deck, len(outputs))
@@ -366,9 +367,10 @@ def main():
             for rank in range(ranks):
                 differences.append((model_out[rank], transistor[rank]))
             print(f"{name} frame {frame} transistor {transistor} model {model_out}")
-    agreement = measure.worst_error(differences) if mismatches == 0 else 1e3
-    print(f"code_mismatches = {mismatches}")
-    print(f"agreement_ua = {agreement:.4f}")
+    if not sweep_only:
+        agreement = measure.worst_error(differences) if mismatches == 0 else 1e3
+        print(f"code_mismatches = {mismatches}")
+        print(f"agreement_ua = {agreement:.4f}")
 
     # model alone over 2 to 20 uA
     frames = sweep_frames()
@@ -384,7 +386,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sweep_only="--sweep-only" in sys.argv[1:]))
     except (MeasureError, OSError, subprocess.TimeoutExpired, KeyError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
