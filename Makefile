@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout-plot rtl-test measure-test signoff test channel crossings pending clean
+.PHONY: all build layout-plot rtl-test measure-test signoff test channel records crossings pending clean
 
 all: build
 
@@ -46,6 +46,14 @@ test: rtl-test measure-test signoff pending
 # MAIN JOB: ONE FRAME OF THE CHANNEL AT TYPICAL
 channel: build
 	$(SIGNOFF) sim signoff/ermine.toml channel --corner tt
+
+# DATASHEET RECORDS, OUTSIDE CI
+records: build
+	$(SIGNOFF) sim records/records.toml error_sweep -j 3
+	$(SIGNOFF) sim records/records.toml rank_op --corner slow_cold --samples 40 --at base=2,5,10,15,18.5 -j 4
+	$(SIGNOFF) sim records/records.toml noise --schematic
+	$(SIGNOFF) sim records/records.toml power_blocks
+	python3 records/plot_curves.py
 
 # CROSSED CORNERS, OUTSIDE CI
 crossings: build
