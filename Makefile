@@ -30,6 +30,7 @@ rtl-test: build
 measure-test:
 	python3 -m unittest discover -s tests/model -p "test_*.py"
 	sh tests/flow/run.sh
+	sh tests/measure/run.sh
 
 # SIGN-OFF ON EVERY CONFIGURATION
 signoff: build

@@ -29,51 +29,42 @@ vh0 h0_in 0 {vdd}
 
 .control
 set num_threads=1
+* measurements of benches/measure, called by name
+set sourcepath = ( $ROOT/benches/measure )
 save i(vr0) i(vr1) i(vr2) i(vr3)
 tran 5n 15.9u
 
 let expected_ua = vector(20)
 compose expected_ua values 19 14 8 2  20 15 7 3  18 8 2 0  12.5 12 11.5 2  10.5 10 9.5 9.0
 
-* The figure starts failed and is set only when all 20 reads succeed. Every
-* value is cleared before its meas, because a failed meas keeps the old one.
-let worst = 0
+* READS
+* The figure starts failed and is set only when all 20 reads succeed.
 let reads_ok = 0
+let all_ua = vector(20)
 let frame = 0
 while frame lt 5
   let t_read = 1u + 3u*frame + 2.8u
-  let i0 = -1
-  let i1 = -1
-  let i2 = -1
-  let i3 = -1
-  meas tran i0 find i(vr0) at=t_read
-  meas tran i1 find i(vr1) at=t_read
-  meas tran i2 find i(vr2) at=t_read
-  meas tran i3 find i(vr3) at=t_read
-  let reads_ok = reads_ok + (i0 gt -0.5) + (i1 gt -0.5) + (i2 gt -0.5) + (i3 gt -0.5)
+  read_at i(vr0) t_read i0 reads_ok
+  read_at i(vr1) t_read i1 reads_ok
+  read_at i(vr2) t_read i2 reads_ok
+  read_at i(vr3) t_read i3 reads_ok
   let out_ua = vector(4)
   let out_ua[0] = i0*1e6
   let out_ua[1] = i1*1e6
   let out_ua[2] = i2*1e6
   let out_ua[3] = i3*1e6
-  let rank = 0
-  while rank lt 4
-    let expected = expected_ua[4*frame + rank]
-    if expected gt 0
-      let error = abs(out_ua[rank] - expected)
-      if error gt worst
-        let worst = error
-      end
-    end
-    let rank = rank + 1
-  end
+  let all_ua[4*frame] = out_ua[0]
+  let all_ua[4*frame + 1] = out_ua[1]
+  let all_ua[4*frame + 2] = out_ua[2]
+  let all_ua[4*frame + 3] = out_ua[3]
   echo "frame $&frame out_ua $&out_ua"
   let frame = frame + 1
 end
-let error_ua = 1e3
-if reads_ok eq 20
-  let error_ua = worst
-end
+
+* WORST ERROR OF THE LIT RANKS
+let lit = expected_ua gt 0
+worst_error all_ua expected_ua lit worst
+figure_if_read reads_ok 20 worst 1e3 error_ua
 echo "reads_ok = $&reads_ok"
 echo "error_ua = $&error_ua"
 .endc

@@ -32,6 +32,8 @@ vh0 h0_in 0 pwl(0 {vdd} 12.5u {vdd} 12.502u 0)
 
 .control
 set num_threads=1
+* measurements of benches/measure, called by name
+set sourcepath = ( $ROOT/benches/measure )
 save vdd clk done code0_1 code0_0 code1_1 code1_0 code2_1 code2_0 code3_1 code3_0
 + valid0 valid1 valid2 valid3 dhi0 dhi1 i(vr0) i(vr1) i(vr2) i(vr3)
 tran 5n 19.1u
@@ -44,52 +46,32 @@ compose expected_valid values 1 1 1 1  1 1 1 1  1 1 0 0  1 0 0 0  1 0 0 0  1 1 1
 let expected_ua = vector(24)
 compose expected_ua values 10.5 10.0 9.5 9.0  10.5 10.0 9.5 9.0  20 14 0 0  5 0 0 0  12 0 0 0  15 14.5 6 0
 
-* The verdict starts failed and is set only when all 98 reads succeed. Every
-* value is cleared before its meas, because a failed meas keeps the old one.
+* READS
+* The verdict starts failed and is set only when all 98 reads succeed.
 let half = 0.5*v(vdd)[0]
-let ranked = 0
-let wrong = 0
 let reads_ok = 0
-let worst = 0
+let code_all = vector(24)
+let valid_all = vector(24)
+let out_all = vector(24)
 let frame = 0
 while frame lt 6
   let t_read = 1u + 3u*frame + 2.8u
-  let c01 = -1
-  let c00 = -1
-  let c11 = -1
-  let c10 = -1
-  let c21 = -1
-  let c20 = -1
-  let c31 = -1
-  let c30 = -1
-  let v0 = -1
-  let v1 = -1
-  let v2 = -1
-  let v3 = -1
-  let i0 = -1
-  let i1 = -1
-  let i2 = -1
-  let i3 = -1
-  meas tran c01 find v(code0_1) at=t_read
-  meas tran c00 find v(code0_0) at=t_read
-  meas tran c11 find v(code1_1) at=t_read
-  meas tran c10 find v(code1_0) at=t_read
-  meas tran c21 find v(code2_1) at=t_read
-  meas tran c20 find v(code2_0) at=t_read
-  meas tran c31 find v(code3_1) at=t_read
-  meas tran c30 find v(code3_0) at=t_read
-  meas tran v0 find v(valid0) at=t_read
-  meas tran v1 find v(valid1) at=t_read
-  meas tran v2 find v(valid2) at=t_read
-  meas tran v3 find v(valid3) at=t_read
-  meas tran i0 find i(vr0) at=t_read
-  meas tran i1 find i(vr1) at=t_read
-  meas tran i2 find i(vr2) at=t_read
-  meas tran i3 find i(vr3) at=t_read
-  let reads_ok = reads_ok + (c01 gt -0.5) + (c00 gt -0.5) + (c11 gt -0.5) + (c10 gt -0.5)
-  let reads_ok = reads_ok + (c21 gt -0.5) + (c20 gt -0.5) + (c31 gt -0.5) + (c30 gt -0.5)
-  let reads_ok = reads_ok + (v0 gt -0.5) + (v1 gt -0.5) + (v2 gt -0.5) + (v3 gt -0.5)
-  let reads_ok = reads_ok + (i0 gt -0.5) + (i1 gt -0.5) + (i2 gt -0.5) + (i3 gt -0.5)
+  read_at v(code0_1) t_read c01 reads_ok
+  read_at v(code0_0) t_read c00 reads_ok
+  read_at v(code1_1) t_read c11 reads_ok
+  read_at v(code1_0) t_read c10 reads_ok
+  read_at v(code2_1) t_read c21 reads_ok
+  read_at v(code2_0) t_read c20 reads_ok
+  read_at v(code3_1) t_read c31 reads_ok
+  read_at v(code3_0) t_read c30 reads_ok
+  read_at v(valid0) t_read v0 reads_ok
+  read_at v(valid1) t_read v1 reads_ok
+  read_at v(valid2) t_read v2 reads_ok
+  read_at v(valid3) t_read v3 reads_ok
+  read_at i(vr0) t_read i0 reads_ok
+  read_at i(vr1) t_read i1 reads_ok
+  read_at i(vr2) t_read i2 reads_ok
+  read_at i(vr3) t_read i3 reads_ok
   let code = vector(4)
   let code[0] = 2*(c01 gt half) + (c00 gt half)
   let code[1] = 2*(c11 gt half) + (c10 gt half)
@@ -107,46 +89,31 @@ while frame lt 6
   let out_ua[3] = i3*1e6
   let rank = 0
   while rank lt 4
-    let index = 4*frame + rank
-    if valid[rank] ne expected_valid[index]
-      let wrong = wrong + 1
-    end
-    if expected_valid[index] eq 1
-      if code[rank] ne expected_code[index]
-        let wrong = wrong + 1
-      end
-      let error = abs(out_ua[rank] - expected_ua[index])
-      if error gt worst
-        let worst = error
-      end
-    end
+    let code_all[4*frame + rank] = code[rank]
+    let valid_all[4*frame + rank] = valid[rank]
+    let out_all[4*frame + rank] = out_ua[rank]
     let rank = rank + 1
   end
   echo "frame $&frame codes $&code valid $&valid out_ua $&out_ua"
   let frame = frame + 1
 end
 
+* CODES, VALID BITS AND OUTPUTS
+* codes and outputs count only where the rank is valid
+let every = vector(24)*0 + 1
+let wrong = 0
+count_wrong valid_all expected_valid every wrong
+count_wrong code_all expected_code expected_valid wrong
+worst_error out_all expected_ua expected_valid worst
+
 * An excluded column must stay below the decision threshold in every later
 * rank of its frame: column 0 after rank 0 of frame 0, column 1 of frame 1.
-let late0 = -1
-let late1 = -1
-meas tran late0 max v(dhi0) from=2.1u to=3.5u
-meas tran late1 max v(dhi1) from=5.1u to=6.5u
-let reads_ok = reads_ok + (late0 gt -0.5) + (late1 gt -0.5)
-if late0 gt half
-  let wrong = wrong + 1
-end
-if late1 gt half
-  let wrong = wrong + 1
-end
+window v(dhi0) max 2.1u 3.5u late0 reads_ok
+window v(dhi1) max 5.1u 6.5u late1 reads_ok
+let wrong = wrong + (late0 gt half) + (late1 gt half)
 
-let error_ua = 1e3
-if reads_ok eq 98
-  let error_ua = worst
-  if wrong eq 0
-    let ranked = 1
-  end
-end
+figure_if_read reads_ok 98 worst 1e3 error_ua
+verdict reads_ok 98 wrong ranked
 echo "reads_ok = $&reads_ok"
 echo "wrong_bits = $&wrong"
 echo "error_ua = $&error_ua"

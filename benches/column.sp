@@ -49,21 +49,25 @@ cwin win 0 30f $ wire and the other followers
 
 .control
 set num_threads=1
+* measurements of benches/measure, called by name
+set sourcepath = ( $ROOT/benches/measure )
 save v(col) v(out) v(vdd) v(xmem.s) v(xmem.n) v(xcol.pdlit) i(vout) i(vsel)
 tran 0.5n 17.5u
 let iout = i(vout)*1e6
 let iovf = i(vsel)*1e9
+let reads_ok = 0
 
 * SAMPLING LEVEL OF THE LINE
-meas tran col_line_v_20ua find v(col) at=245n
-meas tran col_line_v_2ua find v(col) at=2.745u
+read_at v(col) 245n col_line_v_20ua reads_ok
+read_at v(col) 2.745u col_line_v_2ua reads_ok
 
 * HELD OUTPUT ERROR
-meas tran held_20_first find iout at=2.4u
-meas tran held_2_after20 find iout at=4.9u
-meas tran held_2_afterdark find iout at=9.9u
-meas tran held_20_afterdark find iout at=14.9u
-meas tran held_20_after20 find iout at=16.4u
+read_at iout 2.4u held_20_first reads_ok
+let held_reads = 0
+read_at iout 4.9u held_2_after20 held_reads
+read_at iout 9.9u held_2_afterdark held_reads
+read_at iout 14.9u held_20_afterdark held_reads
+read_at iout 16.4u held_20_after20 held_reads
 let e1 = held_2_after20 - 2
 let e2 = held_2_afterdark - 2
 let e3 = held_20_afterdark - 20
@@ -72,33 +76,52 @@ echo "out_error_2ua_after20 = $&e1"
 echo "out_error_2ua_afterdark = $&e2"
 echo "out_error_20ua_afterdark = $&e3"
 echo "out_error_20ua_after20 = $&e4"
-let worst = max(abs(e1), max(abs(e2), max(abs(e3), abs(e4))))
-echo "out_error_ua = $&worst"
+let held = vector(4)
+let held[0] = held_2_after20
+let held[1] = held_2_afterdark
+let held[2] = held_20_afterdark
+let held[3] = held_20_after20
+let held_expected = vector(4)
+compose held_expected values 2 2 20 20
+let every = vector(4)*0 + 1
+worst_error held held_expected every worst
+figure_if_read held_reads 4 worst 1e3 out_error
+echo "out_error_ua = $&out_error"
 
 * DROOP OVER 1.9 US
-meas tran hold_start_20ua find iout at=12.95u
-meas tran hold_end_20ua find iout at=14.85u
-meas tran hold_start_2ua find iout at=7.95u
-meas tran hold_end_2ua find iout at=9.85u
+let droop_reads = 0
+read_at iout 12.95u hold_start_20ua droop_reads
+read_at iout 14.85u hold_end_20ua droop_reads
+read_at iout 7.95u hold_start_2ua droop_reads
+read_at iout 9.85u hold_end_2ua droop_reads
 let droop20 = hold_end_20ua - hold_start_20ua
 let droop2 = hold_end_2ua - hold_start_2ua
 echo "droop_20ua = $&droop20"
 echo "droop_2ua = $&droop2"
-let droop = max(abs(droop20), abs(droop2))
-echo "droop_ua = $&droop"
+let hold_end = vector(2)
+let hold_end[0] = hold_end_20ua
+let hold_end[1] = hold_end_2ua
+let hold_start = vector(2)
+let hold_start[0] = hold_start_20ua
+let hold_start[1] = hold_start_2ua
+let both = vector(2)*0 + 1
+worst_error hold_end hold_start both droop
+figure_if_read droop_reads 4 droop 1e3 droop_figure
+echo "droop_ua = $&droop_figure"
 
 * EXCLUSION
-meas tran excluded_ua find iout at=17.3u
+read_at iout 17.3u excluded_ua reads_ok
 
 * UNSELECTED LIT PIXEL AND OVERFLOW
-meas tran pd_unselected_v min v(xcol.pdlit) from=100n to=17.5u
-meas tran overflow_na max iovf from=100n to=17.5u
-meas tran out_v_20ua find v(out) at=14.9u
+window v(xcol.pdlit) min 100n 17.5u pd_unselected_v reads_ok
+window iovf max 100n 17.5u overflow_na reads_ok
+read_at v(out) 14.9u out_v_20ua reads_ok
 
 * HOLD HEADROOM AT 20 UA
 let vsdm = v(vdd) - v(xmem.s)
 let vsdc = v(xmem.s) - v(xmem.n)
-meas tran memory_vsd_v find vsdm at=14.9u
-meas tran cascode_vsd_v find vsdc at=14.9u
+read_at vsdm 14.9u memory_vsd_v reads_ok
+read_at vsdc 14.9u cascode_vsd_v reads_ok
+echo "reads_ok = $&reads_ok"
 .endc
 .end

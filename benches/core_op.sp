@@ -80,14 +80,14 @@ xlbr1 rb1 half 0 readout
 
 .control
 set num_threads=1
+* measurements of benches/measure, called by name
+set sourcepath = ( $ROOT/benches/measure )
 save vdd dhia0 dhia1 dhia2 dhia3 dhib0 dhib1 dhib2 dhib3 xcorea.in1 xcorea.in2 xcorea.in3
 tran 1n 2.4u
 
 * DECISIONS
 * Each read is a row of four dhi levels; the expected pattern has one high.
-* Levels are cleared before each meas, because a failed meas keeps the old one.
 let half = 0.5*v(vdd)[0]
-let ranked = 0
 let wrong = 0
 let reads_ok = 0
 let reads = vector(4)
@@ -99,26 +99,17 @@ compose expect_b values 0 1 0 0  0 0 0 1  0 0 1 0  1 0 0 0
 let step = 0
 while step lt 4
   let t = reads[step]
-  let l0 = -1
-  let l1 = -1
-  let l2 = -1
-  let l3 = -1
-  let l4 = -1
-  let l5 = -1
-  let l6 = -1
-  let l7 = -1
-  meas tran l0 find v(dhia0) at=t
-  meas tran l1 find v(dhia1) at=t
-  meas tran l2 find v(dhia2) at=t
-  meas tran l3 find v(dhia3) at=t
-  meas tran l4 find v(dhib0) at=t
-  meas tran l5 find v(dhib1) at=t
-  meas tran l6 find v(dhib2) at=t
-  meas tran l7 find v(dhib3) at=t
+  read_at v(dhia0) t l0 reads_ok
+  read_at v(dhia1) t l1 reads_ok
+  read_at v(dhia2) t l2 reads_ok
+  read_at v(dhia3) t l3 reads_ok
+  read_at v(dhib0) t l4 reads_ok
+  read_at v(dhib1) t l5 reads_ok
+  read_at v(dhib2) t l6 reads_ok
+  read_at v(dhib3) t l7 reads_ok
   compose level values $&l0 $&l1 $&l2 $&l3 $&l4 $&l5 $&l6 $&l7
   let column = 0
   while column lt 4
-    let reads_ok = reads_ok + (level[column] gt -0.5) + (level[column + 4] gt -0.5)
     let wrong = wrong + ((level[column] gt half) ne expect_a[4*step + column])
     let wrong = wrong + ((level[column + 4] gt half) ne expect_b[4*step + column])
     let column = column + 1
@@ -126,11 +117,7 @@ while step lt 4
   echo "step $&step dhi a b $&level"
   let step = step + 1
 end
-if reads_ok eq 32
-  if wrong eq 0
-    let ranked = 1
-  end
-end
+verdict reads_ok 32 wrong ranked
 echo "reads_ok = $&reads_ok"
 echo "ranked = $&ranked"
 
@@ -142,20 +129,11 @@ linearize vdd xcorea.in1 xcorea.in2 xcorea.in3
 let overshoot_mv = 1e3
 let settle_ns = 1e3
 if time[length(time) - 1] gt 2.35e-6
-  let final2 = v(xcorea.in2)[1350]
-  let final3 = v(xcorea.in3)[1850]
-  let final1 = v(xcorea.in1)[2350]
-  let window2 = (time gt 0.975e-6)*(time lt 1.35e-6)
-  let window3 = (time gt 1.475e-6)*(time lt 1.85e-6)
-  let window1 = (time gt 1.975e-6)*(time lt 2.35e-6)
-  let over2 = vecmax(window2*(v(xcorea.in2) - final2))
-  let over3 = vecmax(window3*(v(xcorea.in3) - final3))
-  let over1 = vecmax(window1*(v(xcorea.in1) - final1))
+  settling v(xcorea.in2) 0.975e-6 1.35e-6 0.01 over2 late2
+  settling v(xcorea.in3) 1.475e-6 1.85e-6 0.01 over3 late3
+  settling v(xcorea.in1) 1.975e-6 2.35e-6 0.01 over1 late1
   let overshoot_mv = 1e3*max(over2, max(over3, over1))
-  let late2 = vecmax(window2*(abs(v(xcorea.in2) - final2) gt 0.01)*time) - 0.975e-6
-  let late3 = vecmax(window3*(abs(v(xcorea.in3) - final3) gt 0.01)*time) - 1.475e-6
-  let late1 = vecmax(window1*(abs(v(xcorea.in1) - final1) gt 0.01)*time) - 1.975e-6
-  let settle_ns = 1e9*max(0, max(late2, max(late3, late1)))
+  let settle_ns = 1e9*max(late2, max(late3, late1))
 end
 echo "overshoot_mv = $&overshoot_mv"
 echo "settle_ns = $&settle_ns"

@@ -62,10 +62,14 @@ xc out vcp s vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 p
 
 .control
 set num_threads=1
+* measurements of benches/measure, called by name
+set sourcepath = ( $ROOT/benches/measure )
 let margin_min = 1e3
 let wrong = 0
+let cases_run = 0
 let tie_min = 1e3
 let tie_wrong = 0
+let ties_run = 0
 
 * WINNER AND RUNNER-UP 0.5 UA APART, BOTH COLUMN ORDERS
 foreach level 2 10 20
@@ -126,12 +130,13 @@ foreach level 2 10 20
     setplot const
     let margin_min = min(margin_min, {$case}.low)
     let wrong = wrong + 1 - {$case}.good
+    let cases_run = cases_run + 1
     setplot $case
   end
 end
 echo "decision_margin_pct = $&margin_min"
-let x = 1 - (wrong gt 0)
-echo "decisions_correct = $&x"
+verdict cases_run 6 wrong decisions_correct
+echo "decisions_correct = $&decisions_correct"
 echo "winner_node_v = $&node"
 
 * EXACT THREE- AND FOUR-WAY TIES
@@ -164,11 +169,12 @@ foreach level 2 10 20
     setplot const
     let tie_min = min(tie_min, {$case}.margin)
     let tie_wrong = tie_wrong + 1 - {$case}.good
+    let ties_run = ties_run + 1
     setplot $case
   end
 end
-let x = 1 - (tie_wrong gt 0)
-echo "ties_pass_low = $&x"
+verdict ties_run 6 tie_wrong ties_pass_low
+echo "ties_pass_low = $&ties_pass_low"
 echo "tie_margin_pct = $&tie_min"
 .endc
 .end

@@ -35,6 +35,8 @@ vh0 h0_in 0 {vdd}
 
 .control
 set num_threads=1
+* measurements of benches/measure, called by name
+set sourcepath = ( $ROOT/benches/measure )
 save vdd abs_reject rel_reject rel_valid done
 tran 5n 18.5u
 
@@ -43,42 +45,36 @@ compose expected_abs values 1 0 0 0 0 0 1
 let expected_rel = vector(7)
 compose expected_rel values 0 0 1 0 1 0 0
 
-* The verdict starts failed and is set only when all 21 reads succeed. Every
-* value is cleared before its meas, because a failed meas keeps the old one.
+* READS
+* The verdict starts failed and is set only when all 21 reads succeed.
 let half = 0.5*v(vdd)[0]
-let correct = 0
-let wrong = 0
 let reads_ok = 0
+let abs_seen = vector(7)
+let rel_seen = vector(7)
+let valid_seen = vector(7)
 let frame = 0
 while frame lt 7
   let t_read = 1u + 2.5u*frame + 2.3u
-  let va = -1
-  let vr = -1
-  let vv = -1
-  meas tran va find v(abs_reject) at=t_read
-  meas tran vr find v(rel_reject) at=t_read
-  meas tran vv find v(rel_valid) at=t_read
-  let reads_ok = reads_ok + (va gt -0.5) + (vr gt -0.5) + (vv gt -0.5)
+  read_at v(abs_reject) t_read va reads_ok
+  read_at v(rel_reject) t_read vr reads_ok
+  read_at v(rel_valid) t_read vv reads_ok
   let abs_flag = va gt half
   let rel_flag = vr gt half
   let rel_ok = vv gt half
-  if abs_flag ne expected_abs[frame]
-    let wrong = wrong + 1
-  end
-  if rel_flag ne expected_rel[frame]
-    let wrong = wrong + 1
-  end
-  if rel_ok ne 1
-    let wrong = wrong + 1
-  end
+  let abs_seen[frame] = abs_flag
+  let rel_seen[frame] = rel_flag
+  let valid_seen[frame] = rel_ok
   echo "frame $&frame abs_reject $&abs_flag rel_reject $&rel_flag rel_valid $&rel_ok"
   let frame = frame + 1
 end
-if reads_ok eq 21
-  if wrong eq 0
-    let correct = 1
-  end
-end
+
+* VERDICT
+let every = vector(7)*0 + 1
+let wrong = 0
+count_wrong abs_seen expected_abs every wrong
+count_wrong rel_seen expected_rel every wrong
+count_wrong valid_seen every every wrong
+verdict reads_ok 21 wrong correct
 echo "reads_ok = $&reads_ok"
 echo "wrong_flags = $&wrong"
 echo "correct = $&correct"

@@ -37,14 +37,17 @@ xlc ir1 half vss readout
 
 .control
 set num_threads=1
+* measurements of benches/measure, called by name
+set sourcepath = ( $ROOT/benches/measure )
 let worst = 0
 let levels_read = 0
 foreach level 2e-6 20e-6
   alter iin dc = $level
   tran 1n 1.3u
-  meas tran input find i(vin) at=340n
-  meas tran output find i(vo0) at=1.25u
-  meas tran node find v(iwout) at=340n
+  let reads_ok = 0
+  read_at i(vin) 340n input reads_ok
+  read_at i(vo0) 1.25u output reads_ok
+  read_at v(iwout) 340n node reads_ok
   let error = (output - input)*1e6
   if input lt 1e-5
     echo "error_2u_ua = $&error"
@@ -56,13 +59,11 @@ foreach level 2e-6 20e-6
   set current = $curplot
   setplot const
   let worst = max(worst, abs({$current}.error))
-  let levels_read = levels_read + 1
+  let levels_read = levels_read + ({$current}.reads_ok eq 3)
   setplot $current
 end
-let error_ua = 1e3
-if levels_read eq 2
-  let error_ua = worst
-end
+setplot const
+figure_if_read levels_read 2 worst 1e3 error_ua
 echo "error_ua = $&error_ua"
 .endc
 .end

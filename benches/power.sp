@@ -22,33 +22,39 @@ vh0 h0_in 0 {vdd}
 
 .control
 set num_threads=1
+* measurements of benches/measure, called by name
+set sourcepath = ( $ROOT/benches/measure )
 save vdd vdd#branch code0_1 code0_0 code1_1 code1_0 code2_1 code2_0 code3_1 code3_0
 + valid0 valid1 valid2 valid3
 tran 5n 3.8u
 
-meas tran supply_current avg i(vdd) from=1u to=3.5u
+let reads_ok = 0
+window i(vdd) avg 1u 3.5u supply_current reads_ok
 let supply_mw = -supply_current*v(vdd)[0]*1e3
 
+* CODES OF THE FRAME
+* single_capture starts failed and is set only when all 13 reads succeed
 let half = 0.5*v(vdd)[0]
-meas tran c01 find v(code0_1) at=3.7u
-meas tran c00 find v(code0_0) at=3.7u
-meas tran c11 find v(code1_1) at=3.7u
-meas tran c10 find v(code1_0) at=3.7u
-meas tran c21 find v(code2_1) at=3.7u
-meas tran c20 find v(code2_0) at=3.7u
-meas tran c31 find v(code3_1) at=3.7u
-meas tran c30 find v(code3_0) at=3.7u
-meas tran v0 find v(valid0) at=3.7u
-meas tran v1 find v(valid1) at=3.7u
-meas tran v2 find v(valid2) at=3.7u
-meas tran v3 find v(valid3) at=3.7u
+read_at v(code0_1) 3.7u c01 reads_ok
+read_at v(code0_0) 3.7u c00 reads_ok
+read_at v(code1_1) 3.7u c11 reads_ok
+read_at v(code1_0) 3.7u c10 reads_ok
+read_at v(code2_1) 3.7u c21 reads_ok
+read_at v(code2_0) 3.7u c20 reads_ok
+read_at v(code3_1) 3.7u c31 reads_ok
+read_at v(code3_0) 3.7u c30 reads_ok
+read_at v(valid0) 3.7u v0 reads_ok
+read_at v(valid1) 3.7u v1 reads_ok
+read_at v(valid2) 3.7u v2 reads_ok
+read_at v(valid3) 3.7u v3 reads_ok
 let code0 = 2*(c01 gt half) + (c00 gt half)
 let code1 = 2*(c11 gt half) + (c10 gt half)
 let code2 = 2*(c21 gt half) + (c20 gt half)
 let code3 = 2*(c31 gt half) + (c30 gt half)
 let all_valid = (v0 gt half)*(v1 gt half)*(v2 gt half)*(v3 gt half)
 let distinct = (code0 ne code1)*(code0 ne code2)*(code0 ne code3)*(code1 ne code2)*(code1 ne code3)*(code2 ne code3)
-let single_capture = all_valid*distinct
+let wrong = 1 - all_valid*distinct
+verdict reads_ok 13 wrong single_capture
 echo "codes $&code0 $&code1 $&code2 $&code3"
 echo "single_capture = $&single_capture"
 echo "supply_mw = $&supply_mw"

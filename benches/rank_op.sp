@@ -102,15 +102,16 @@ xlbr1 rb1 half 0 readout
 
 .control
 set num_threads=1
+* measurements of benches/measure, called by name
+set sourcepath = ( $ROOT/benches/measure )
 save vdd dhia0 dhia1 dhia2 dhia3 dhib0 dhib1 dhib2 dhib3
 + i(vsa0) i(vsa1) i(vsa2) i(vsa3) i(vsb0) i(vsb1) i(vsb2) i(vsb3)
 + @m.xdeca.xr.msky130_fd_pr__nfet_01v8[id] @m.xdecb.xr.msky130_fd_pr__nfet_01v8[id]
 tran 2n 2.4u
 
-* The verdict starts failed and is set only when all 32 reads succeed. Every
-* value is cleared before its meas, because a failed meas keeps the old one.
+* The verdict starts failed and is set only when all 32 columns are read:
+* the replica, the level and the sense current at each.
 let half = 0.5*v(vdd)[0]
-let ranked = 0
 let wrong = 0
 let reads_ok = 0
 let worst_margin = 1e3
@@ -128,8 +129,8 @@ foreach order a b
   let step = 0
   while step lt 4
     let t = reads[step]
-    let replica = -1
-    meas tran replica find @m.xdec{$order}.xr.msky130_fd_pr__nfet_01v8[id] at=t
+    let replica_read = 0
+    read_at @m.xdec{$order}.xr.msky130_fd_pr__nfet_01v8[id] t replica replica_read
     let threshold = 0.4*replica*1e6
     if order_index eq 0
       let expected = win_a[step]
@@ -138,31 +139,24 @@ foreach order a b
     end
     let column = 0
     while column lt 4
-      let level = -1
-      let sense = -1
+      let column_reads = replica_read
       if column eq 0
-        meas tran level find v(dhi{$order}0) at=t
-        meas tran sense find i(vs{$order}0) at=t
+        read_at v(dhi{$order}0) t level column_reads
+        read_at i(vs{$order}0) t sense column_reads
       end
       if column eq 1
-        meas tran level find v(dhi{$order}1) at=t
-        meas tran sense find i(vs{$order}1) at=t
+        read_at v(dhi{$order}1) t level column_reads
+        read_at i(vs{$order}1) t sense column_reads
       end
       if column eq 2
-        meas tran level find v(dhi{$order}2) at=t
-        meas tran sense find i(vs{$order}2) at=t
+        read_at v(dhi{$order}2) t level column_reads
+        read_at i(vs{$order}2) t sense column_reads
       end
       if column eq 3
-        meas tran level find v(dhi{$order}3) at=t
-        meas tran sense find i(vs{$order}3) at=t
+        read_at v(dhi{$order}3) t level column_reads
+        read_at i(vs{$order}3) t sense column_reads
       end
-      if replica gt 0
-        if level gt -0.5
-          if sense gt -0.5
-            let reads_ok = reads_ok + 1
-          end
-        end
-      end
+      let reads_ok = reads_ok + (column_reads eq 3)
       let sense_ua = sense*1e6
       let excluded = 0
       let earlier = 0
@@ -201,13 +195,8 @@ foreach order a b
   let order_index = order_index + 1
 end
 
-let margin_ua = -1e3
-if reads_ok eq 32
-  let margin_ua = worst_margin
-  if wrong eq 0
-    let ranked = 1
-  end
-end
+figure_if_read reads_ok 32 worst_margin -1e3 margin_ua
+verdict reads_ok 32 wrong ranked
 echo "reads_ok = $&reads_ok"
 echo "margin_ua = $&margin_ua"
 echo "ranked = $&ranked"
@@ -217,16 +206,12 @@ echo "ranked = $&ranked"
 * is still low, up to the next read, on a 1 ns grid; a step that never
 * resolves counts whole. A run that stopped early reads as never resolved.
 linearize vdd dhia1 dhia2 dhia3
-let grid = time[1] - time[0]
 let half = 0.5*v(vdd)[0]
 let resolve_ns = 1e3
 if time[length(time) - 1] gt 2.35e-6
-  let wait1 = (time gt 0.975e-6)*(time lt 1.35e-6)*(v(dhia2) lt half)
-  let wait2 = (time gt 1.475e-6)*(time lt 1.85e-6)*(v(dhia3) lt half)
-  let wait3 = (time gt 1.975e-6)*(time lt 2.35e-6)*(v(dhia1) lt half)
-  let resolve1 = mean(wait1)*length(wait1)*grid
-  let resolve2 = mean(wait2)*length(wait2)*grid
-  let resolve3 = mean(wait3)*length(wait3)*grid
+  time_below v(dhia2) half 0.975e-6 1.35e-6 resolve1
+  time_below v(dhia3) half 1.475e-6 1.85e-6 resolve2
+  time_below v(dhia1) half 1.975e-6 2.35e-6 resolve3
   let resolve_ns = max(resolve1, max(resolve2, resolve3))*1e9
 end
 echo "resolve_ns = $&resolve_ns"

@@ -75,49 +75,34 @@ cr1en r1en 0 20f
 
 .control
 set num_threads=1
+* measurements of benches/measure, called by name
+set sourcepath = ( $ROOT/benches/measure )
 save vdd clk smp smpd ckp ckn ck0 ck1 ck2 ck3 ex0 ex1 ex2 ex3 r1en
 + code0_1 code0_0 code1_1 code1_0 code2_1 code2_0 code3_1 code3_0
 + valid0 valid1 valid2 valid3 abs_reject rel_reject rel_valid done
 tran 1n 5900n
 linearize
 let half = 0.5*v(vdd)[0]
-let last = length(time) - 1
 
 * PULSE COUNTS
-let up = v(clk) gt half
-let edges = up[1,last] - up[0,last - 1]
-let rises = edges gt 0
-let clk_rises = mean(rises)*length(rises)
-let up = v(smp) gt half
-let edges = up[1,last] - up[0,last - 1]
-let rises = edges gt 0
-let smp_pulses = mean(rises)*length(rises)
-let up = v(ckp) gt half
-let edges = up[1,last] - up[0,last - 1]
-let rises = edges gt 0
-let ckp_pulses = mean(rises)*length(rises)
+count_rises v(clk) half clk_rises
+count_rises v(smp) half smp_pulses
+count_rises v(ckp) half ckp_pulses
+count_rises v(ckn) half ckn_pulses
 let up = v(ckn) gt half
 let ckn_high_ns = mean(up)*length(up)
-let edges = up[1,last] - up[0,last - 1]
-let rises = edges gt 0
-let ckn_pulses = mean(rises)*length(rises)
 let ckn_width_ns = ckn_high_ns/ckn_pulses
-let up = v(ck0) gt half
-let edges = up[1,last] - up[0,last - 1]
-let rises = edges gt 0
-let ck0_pulses = mean(rises)*length(rises)
-let up = v(ck3) gt half
-let edges = up[1,last] - up[0,last - 1]
-let rises = edges gt 0
-let ck3_pulses = mean(rises)*length(rises)
+count_rises v(ck0) half ck0_pulses
+count_rises v(ck3) half ck3_pulses
 
 * TIMING
-meas tran smp_rise_a when v(smp)=$&half rise=1
-meas tran done_rise_a when v(done)=$&half rise=1
-meas tran smp_rise_b when v(smp)=$&half rise=2
-meas tran done_rise_b when v(done)=$&half rise=2
-meas tran ckp_fall when v(ckp)=$&half fall=1
-meas tran ckn_rise when v(ckn)=$&half rise=1
+let found = 0
+crossing v(smp) half rise 1 0 smp_rise_a found
+crossing v(done) half rise 1 0 done_rise_a found
+crossing v(smp) half rise 2 0 smp_rise_b found
+crossing v(done) half rise 2 0 done_rise_b found
+crossing v(ckp) half fall 1 0 ckp_fall found
+crossing v(ckn) half rise 1 0 ckn_rise found
 let frame_a_ns = (done_rise_a - smp_rise_a)*1e9
 let frame_b_ns = (done_rise_b - smp_rise_b)*1e9
 let gap_ns = (ckn_rise - ckp_fall)*1e9
@@ -138,7 +123,7 @@ let flags_b = 10000*(v(r1en)[tb] gt half) + 1000*(v(abs_reject)[tb] gt half) + 1
 
 * VERDICT
 * counts come from mean times length, so they are compared within half a unit
-let ok = 1
+let ok = found eq 6
 let counts = vector(5)
 compose counts values 6 6 2 2 1
 let seen = vector(5)

@@ -37,6 +37,8 @@ vh0 h0_in 0 {vdd}
 
 .control
 set num_threads=1
+* measurements of benches/measure, called by name
+set sourcepath = ( $ROOT/benches/measure )
 save vdd code0_1 code0_0 code1_1 code1_0 code2_1 code2_0 code3_1 code3_0
 + valid0 valid1 valid2 valid3
 tran 5n 20.2u
@@ -49,44 +51,26 @@ compose larger values 4 3 1 3 1 4 4
 let pair_ua = vector(7)
 compose pair_ua values 0 0.01 0.01 0.05 0.05 0 0
 * The verdict starts failed and is set only when every frame is read and
-* passes. Every value is cleared before its meas, because a failed meas keeps
-* the old one.
-let single_capture = 0
+* passes.
 let frames_read = 0
 let failures = 0
 let frame = 0
 while frame lt 7
   let t_read = 1u + 2.75u*frame + 2.6u
-  let c01 = -1
-  let c00 = -1
-  let c11 = -1
-  let c10 = -1
-  let c21 = -1
-  let c20 = -1
-  let c31 = -1
-  let c30 = -1
-  let v0 = -1
-  let v1 = -1
-  let v2 = -1
-  let v3 = -1
-  meas tran c01 find v(code0_1) at=t_read
-  meas tran c00 find v(code0_0) at=t_read
-  meas tran c11 find v(code1_1) at=t_read
-  meas tran c10 find v(code1_0) at=t_read
-  meas tran c21 find v(code2_1) at=t_read
-  meas tran c20 find v(code2_0) at=t_read
-  meas tran c31 find v(code3_1) at=t_read
-  meas tran c30 find v(code3_0) at=t_read
-  meas tran v0 find v(valid0) at=t_read
-  meas tran v1 find v(valid1) at=t_read
-  meas tran v2 find v(valid2) at=t_read
-  meas tran v3 find v(valid3) at=t_read
-  let codes_read = (c01 gt -0.5)*(c00 gt -0.5)*(c11 gt -0.5)*(c10 gt -0.5)
-  let codes_read = codes_read*(c21 gt -0.5)*(c20 gt -0.5)*(c31 gt -0.5)*(c30 gt -0.5)
-  let valid_read = (v0 gt -0.5)*(v1 gt -0.5)*(v2 gt -0.5)*(v3 gt -0.5)
-  if codes_read*valid_read eq 1
-    let frames_read = frames_read + 1
-  end
+  let frame_reads = 0
+  read_at v(code0_1) t_read c01 frame_reads
+  read_at v(code0_0) t_read c00 frame_reads
+  read_at v(code1_1) t_read c11 frame_reads
+  read_at v(code1_0) t_read c10 frame_reads
+  read_at v(code2_1) t_read c21 frame_reads
+  read_at v(code2_0) t_read c20 frame_reads
+  read_at v(code3_1) t_read c31 frame_reads
+  read_at v(code3_0) t_read c30 frame_reads
+  read_at v(valid0) t_read v0 frame_reads
+  read_at v(valid1) t_read v1 frame_reads
+  read_at v(valid2) t_read v2 frame_reads
+  read_at v(valid3) t_read v3 frame_reads
+  let frames_read = frames_read + (frame_reads eq 12)
   let code = vector(4)
   let code[0] = 2*(c01 gt half) + (c00 gt half)
   let code[1] = 2*(c11 gt half) + (c10 gt half)
@@ -119,11 +103,7 @@ while frame lt 7
   let frame = frame + 1
 end
 
-if frames_read eq 7
-  if failures eq 0
-    let single_capture = 1
-  end
-end
+verdict frames_read 7 failures single_capture
 echo "frames_read = $&frames_read"
 echo "single_capture = $&single_capture"
 .endc

@@ -67,14 +67,15 @@ xlbr1 rb1 half 0 readout
 
 .control
 set num_threads=1
+* measurements of benches/measure, called by name
+set sourcepath = ( $ROOT/benches/measure )
 save vdd dhia1 dhia3 dhib1 dhib3
 
 * BISECTION
 * A spacing is apart when, in both orders, only the larger column passes dhi.
 * The search starts at 0.2 uA, which must be apart, and halves the bracket
-* six times, so d* is found within 3 nA. Levels are cleared before each meas,
-* because a failed meas keeps the old one, and a read that fails stops the
-* search with d* at 1e3.
+* six times, so d* is found within 3 nA. A read that fails stops the search
+* with d* at 1e3.
 let low = 0
 let high = 0.2
 let trial = 0.2
@@ -84,43 +85,28 @@ while step lt 7
   alterparam spacing = $&trial
   reset
   tran 2n 0.9u
-  let a_small = -1
-  let a_large = -1
-  let b_small = -1
-  let b_large = -1
-  meas tran a_small find v(dhia1) at=0.85u
-  meas tran a_large find v(dhia3) at=0.85u
-  meas tran b_small find v(dhib3) at=0.85u
-  meas tran b_large find v(dhib1) at=0.85u
+  let reads_ok = 0
+  read_at v(dhia1) 0.85u a_small reads_ok
+  read_at v(dhia3) 0.85u a_large reads_ok
+  read_at v(dhib3) 0.85u b_small reads_ok
+  read_at v(dhib1) 0.85u b_large reads_ok
   let half = 0.5*v(vdd)[0]
-  let read = (a_small gt -0.5)*(a_large gt -0.5)*(b_small gt -0.5)*(b_large gt -0.5)
+  let read = reads_ok eq 4
   let apart = (a_small lt half)*(a_large gt half)*(b_small lt half)*(b_large gt half)
   echo "spacing $&trial uA: order a $&a_small $&a_large, order b $&b_small $&b_large, apart $&apart"
   set run = $curplot
   setplot const
   let steps_read = steps_read + {$run}.read
   let apart_now = {$run}.apart
-  if step eq 0
-    if apart_now eq 0
-      let low = 0.2
-    end
-  else
-    if apart_now eq 1
-      let high = trial
-    else
-      let low = trial
-    end
-  end
-  let trial = 0.5*(low + high)
+  search_step apart_now low high trial
   let step = step + 1
 end
 
-let dstar_ua = 1e3
-if steps_read eq 7
-  if low lt 0.2
-    let dstar_ua = high
-  end
+let spacing_found = 1e3
+if low lt high
+  let spacing_found = high
 end
+figure_if_read steps_read 7 spacing_found 1e3 dstar_ua
 echo "steps_read = $&steps_read"
 echo "dstar_ua = $&dstar_ua"
 .endc

@@ -95,6 +95,8 @@ xc out vcp s vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 p
 
 .control
 set num_threads=1
+* measurements of benches/measure, called by name
+set sourcepath = ( $ROOT/benches/measure )
 * Verdicts start failed: a margin counts only when its crossing was found, and
 * the figures are printed only when every loop of every case was read.
 let pm_min = 180
@@ -175,15 +177,8 @@ foreach case 2 20 10 0
     ac dec 20 1k 10g
     let ti = -i(v{$loop}x)/i(v{$loop}y)
     let tl = (ti * {$first}.tv - 1) / (ti + {$first}.tv + 2)
-    let mag = abs(tl)
-    let phase = 180 / pi * cph(tl)
-    let dc_gain = real(tl[0])
-    let ugf = -1
-    let phu = 1e3
-    meas ac ugf when mag = 1 fall = 1
-    meas ac phu find phase at = ugf
-    let pm = 180 + phu
-    let loop_ok = (ugf gt 0)*(phu lt 360)
+    let loop_ok = 0
+    phase_margin tl pm dc_gain loop_ok
     alter i{$loop}i acmag = 0
     echo "loop_gain_{$loop}_$case = $&dc_gain"
     echo "phase_margin_{$loop}_$case = $&pm"
@@ -194,14 +189,8 @@ foreach case 2 20 10 0
     setplot $current
   end
 end
-let phase_margin_deg = -180
-if loops_read eq 12
-  let phase_margin_deg = pm_min
-end
-let flags_correct = 0
-if flags_read eq 4
-  let flags_correct = 1 - (flags_wrong gt 0)
-end
+figure_if_read loops_read 12 pm_min -180 phase_margin_deg
+verdict flags_read 4 flags_wrong flags_correct
 echo "loops_read = $&loops_read"
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "flags_correct = $&flags_correct"

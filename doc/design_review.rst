@@ -173,8 +173,9 @@ that is not built yet is listed in ``signoff/pending``.
      - medium
      - Every verdict starts failed, each value is cleared before its ``meas``, the reads that succeed are counted
        and printed, and all are required.
-     - ``reads_ok`` and ``loops_read`` printed by each bench; the known-answer decks (a stopped transient and an
-       open loop must print failing figures) are not written yet and stand in ``signoff/pending``
+     - ``reads_ok`` and ``loops_read`` printed by each bench; the measurements live in ``benches/measure`` and
+       ``model/measure.py``, each with known-answer decks or tests (``tests/measure/run.sh``,
+       ``tests/model``), among them a stopped transient and an open loop that must print failing figures
    * - C4
      - ``rank_op`` read its decisions 450 ns after each exclusion against the sequencer's 375 ns; ``accuracy``
        frames 0 and 1 expected the same outputs; ``channel`` never ran h = 1 or h = 3.

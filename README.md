@@ -29,46 +29,18 @@ A lateral-inhibition winner-take-all (WTA) finds the largest held column current
 | `outmirror` | `cells/outmirror.spice` | sampled PMOS copies of the winner current, one per rank |
 | `wta2`, `reject` | `cells/wta2.spice`, `cells/reject.spice` | rejection pair with its threshold mirrors |
 | `bias` | `cells/bias.spice` | bias voltages from the `ibias` pin |
-| `ermine_seq` | `rtl/ermine_seq.sv` | sequencer on sky130_fd_sc_hd |
+| `ermine_seq` | `rtl/ermine_seq.sv` | sequencer on sky130_fd_sc_hd, routed by `flow/run.sh` |
+| channel model | `model/ermine_channel.sv` | real-number model of the channel |
 
 ## Results
 
-The channel rows below were run twice at commit `2c0e365`. The extracted figures come from `signoff run signoff/ermine.toml`, which simulates `rank_core` as Magic extracts it from `build/gds/rank_core.gds` (capacitance to ground and coupling) and every other cell from its schematic. The schematic figures come from `signoff sim signoff/ermine.toml BENCH --schematic`, one bench at a time, where `rank_core` carries no wiring. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 105 C, passives low). Each cell reads schematic / extracted.
+Every row of the specification and the project's own rows, at every corner, are tabulated in `doc/datasheet.md` with the run that made each figure and whether it comes from the schematic, the extracted core or the model. The rows not met yet stand in `signoff/pending`, which `make test` prints.
 
-| Row | Limit | tt | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| function_tt, function | reset plus four ranks correct at 4 MHz | met / met | met / met | met / met | `channel` |
-| rank_mismatch | 38 of 40 samples | | 40 of 40 / 39 of 40 | | `rank_op` |
-| output_accuracy | 0.6 uA | 0.054 / 0.062 uA | 0.079 / 0.130 uA | 0.261 / 0.239 uA | `accuracy` |
-| flags | both flags correct | met / met | met / met | met / met | `flags` |
-| supply_power | 2 mW | 1.87 / 1.88 mW | | | `power` |
-| function_1v5 (stretch) | correct at 1.5 V | met / met | met / met | met / met | `channel` |
-| rank_mismatch_fine (stretch) | 38 of 40 at 0.25 uA | | 27 of 40 / 25 of 40 | | `rank_op` |
-| single_capture | one capture a lit rank | met / met | met / met | met / met | `tie` |
-| near_tie_spacing | 0.05 uA | 0.013 / 0.031 uA | 0.019 / 0.031 uA | 0.009 / 0.025 uA | `tie_spacing` |
-| four_way_tie_capture | one capture a rank | met / met | | | `power` |
-| reresolution | 150 ns | 10 / 14 ns | 10 / 14 ns | 8 / 12 ns | `rank_op` |
+## Model and logic
 
-The block benches below run their cells alone from the schematic, with the wiring of the drawn core as estimated loads (`wta_loop`, `decide_table`), so they have one figure a corner, from `signoff run signoff/ermine.toml`.
+`model/ermine_channel.sv` is a real-number SystemVerilog model of the channel with the same pins as the transistor channel. It reads its parameters from a text file: per-column memory gain and offset, sampling time constant and droop, the floor current, the WTA's tail split (a soft maximum whose band sets the near-tie spacing), the two decision thresholds, per-rank output gain and offset, the output time constant and the two flag thresholds. The `model` bench (`model/model_bench.py`) makes those parameters at the signoff corner from four block runs (`model/blocks/`) on the netlists that signoff gives it, with `rank_core` extracted. It then runs the `accuracy` and `channel` frames on the model and on the transistor channel and prints the largest difference of the ranked outputs (`agreement_ua`). The `model_sweep` bench runs the same block runs and prints the model's own worst output error over 2 to 20 uA in 0.5 uA steps (`model_error_ua`). `model/params_tt.txt` is a copy of one typical parameter set, for chip simulations and the logic bench.
 
-| Row | Limit | tt | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| wta_stability | 45 deg | 56.1 deg | 60.9 deg | 53.6 deg | `wta_loop` |
-| wta_stability_fast_cold | 45 deg at ff, 1.98 V, -40 C | | | 51.2 deg | `wta_loop` |
-| loop_bench_flags | flags correct | met | met | met | `wta_loop` |
-| column_memory_error | 0.12 uA | 0.024 uA | 0.068 uA | **0.132 uA, missed** | `column` |
-| hold_droop | 0.05 uA | 0.0012 uA | 0.0010 uA | 0.022 uA | `column` |
-| column_line | at least 0.55 V | 0.96 V | 0.65 V | 1.30 V | `column` |
-| unselected_pixel_node | at least 0 V | 0.22 V | 0.20 V | 0.24 V | `column` |
-| overflow_leak | 20 nA | 0.55 nA | 0.03 nA | 4.99 nA | `column` |
-| switch_overdrive | at least 0.1 V | 0.39 V | 0.13 V | 0.68 V | `switch_sweep` |
-| winner_decisions, tie_low_threshold | correct | met | met | met | `decide_table` |
-| decision_margin | at least 5% | 40% | 40% | 36.5% | `decide_table` |
-| winner_node | 1.05 V | 0.69 V | 0.90 V | 0.46 V | `decide_table` |
-| output_mirror_error | 0.12 uA | 0.014 uA | 0.011 uA | 0.085 uA | `outmirror_stage` |
-| sequencer_cosim | phases and codes | met | met | met | `seq_cosim` |
-
-The column memory error misses its 0.12 uA line at fast_hot through the cascode's finite gain at 105 C; three attempts are in `doc/failures.md`, and the row stands in `signoff/pending`. The model, the logic bench, its reset test and the sequencer's flow are not built yet, so `model_agreement`, `logic_bench`, `logic_reset`, `logic_slack` and `logic_route` stand in the pending list too. Crossed corners, outside CI, are in `doc/crossings.md`.
+`benches/seq_bench.sv` is a self-checking bench around `ermine_seq` and the model in Icarus. It checks codes, `valid` bits, flags, `done` and the phases for h = 1 to 4 with every order of four currents, the choice rules, exact and near ties decided either way by forcing the tied columns' decisions, dark ranks and a reset in mid-frame, and counts unknown outputs after reset. `flow/run.sh` takes `ermine_seq` through the stock OpenROAD flow of `$FLOW_HOME` on sky130hd at the slow and fast corners with a 5% derate, and prints the worst slack and the routing and antenna violations.
 
 ## Layout
 
@@ -86,11 +58,13 @@ The sequencer runs on both edges of a 4 MHz clock, so each phase is one 125 ns h
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machine, with ngspice, Icarus Verilog and the sky130A kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the design machine, with ngspice, Icarus Verilog, Magic, OpenROAD with its flow scripts under `$FLOW_HOME`, Python 3 and the sky130A kit under `$PDK_ROOT`. The records target also needs matplotlib. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the sequencer, runs its directed test, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make test` | builds the sequencer and the core's GDS, runs the directed sequencer test and the tests of the measurements, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make channel` | runs the `channel` bench at typical and prints the ranked codes, currents and flags |
+| `make records` | runs the records too long for CI (`records/records.toml`) and draws the datasheet's curves |
+| `make crossings` | runs the crossed corners of `doc/crossings.md` |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
