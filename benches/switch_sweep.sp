@@ -40,6 +40,8 @@ xkp ghi 0 glev ghi sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 p
 
 .control
 set num_threads=1
+* measurements of benches/measure, called by name
+set sourcepath = ( $ROOT/benches/measure )
 
 * GATE, INNER AND INPUT SWITCHES
 save @m.xmem.xgn.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xmem.xgn.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xmem.xgn.msky130_fd_pr__nfet_01v8_lvt[gds]
@@ -50,27 +52,15 @@ save @m.xmem.xin.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xmem.xin.msky130_fd_pr__nf
 save @m.xmem.xip.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xmem.xip.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xmem.xip.msky130_fd_pr__pfet_01v8_lvt[gds]
 save v(col) v(xmem.g)
 dc iph 1u 20u 0.5u
-let ovgn = abs(@m.xmem.xgn.msky130_fd_pr__nfet_01v8_lvt[vgs]) - abs(@m.xmem.xgn.msky130_fd_pr__nfet_01v8_lvt[vth])
-let ovgp = abs(@m.xmem.xgp.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xmem.xgp.msky130_fd_pr__pfet_01v8_lvt[vth])
-let ovmn = abs(@m.xmem.xmn.msky130_fd_pr__nfet_01v8_lvt[vgs]) - abs(@m.xmem.xmn.msky130_fd_pr__nfet_01v8_lvt[vth])
-let ovmp = abs(@m.xmem.xmp.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xmem.xmp.msky130_fd_pr__pfet_01v8_lvt[vth])
-let ovin = abs(@m.xmem.xin.msky130_fd_pr__nfet_01v8_lvt[vgs]) - abs(@m.xmem.xin.msky130_fd_pr__nfet_01v8_lvt[vth])
-let ovip = abs(@m.xmem.xip.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xmem.xip.msky130_fd_pr__pfet_01v8_lvt[vth])
-let ovgate = (ovgn gt ovgp)*ovgn + (ovgn le ovgp)*ovgp
-let ovinner = (ovmn gt ovmp)*ovmn + (ovmn le ovmp)*ovmp
-let ovinput = (ovin gt ovip)*ovin + (ovin le ovip)*ovip
-let rgate = 1e-3/(@m.xmem.xgn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xmem.xgp.msky130_fd_pr__pfet_01v8_lvt[gds])
-let rinner = 1e-3/(@m.xmem.xmn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xmem.xmp.msky130_fd_pr__pfet_01v8_lvt[gds])
-let rinput = 1e-3/(@m.xmem.xin.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xmem.xip.msky130_fd_pr__pfet_01v8_lvt[gds])
+gate_overdrive @m.xmem.xgn.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xmem.xgn.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xmem.xgp.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xmem.xgp.msky130_fd_pr__pfet_01v8_lvt[vth] gate_switch_overdrive_v
+gate_overdrive @m.xmem.xmn.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xmem.xmn.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xmem.xmp.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xmem.xmp.msky130_fd_pr__pfet_01v8_lvt[vth] inner_switch_overdrive_v
+gate_overdrive @m.xmem.xin.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xmem.xin.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xmem.xip.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xmem.xip.msky130_fd_pr__pfet_01v8_lvt[vth] input_switch_overdrive_v
+gate_resistance @m.xmem.xgn.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xmem.xgp.msky130_fd_pr__pfet_01v8_lvt[gds] gate_switch_ron_kohm
+gate_resistance @m.xmem.xmn.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xmem.xmp.msky130_fd_pr__pfet_01v8_lvt[gds] inner_switch_ron_kohm
+gate_resistance @m.xmem.xin.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xmem.xip.msky130_fd_pr__pfet_01v8_lvt[gds] input_switch_ron_kohm
 let gate_level_low = vecmin(v(xmem.g))
 let gate_level_high = vecmax(v(xmem.g))
 let line_level_low = vecmin(v(col))
-let gate_switch_overdrive_v = vecmin(ovgate)
-let inner_switch_overdrive_v = vecmin(ovinner)
-let input_switch_overdrive_v = vecmin(ovinput)
-let gate_switch_ron_kohm = vecmax(rgate)
-let inner_switch_ron_kohm = vecmax(rinner)
-let input_switch_ron_kohm = vecmax(rinput)
 echo "gate_level_low = $&gate_level_low"
 echo "gate_level_high = $&gate_level_high"
 echo "gate_switch_overdrive_v = $&gate_switch_overdrive_v"
@@ -89,11 +79,8 @@ set guardhigh = "$&gate_level_high"
 * OUTPUT SWITCH
 save @m.xon.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xon.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xop.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xop.msky130_fd_pr__pfet_01v8_lvt[vth] i(vdrop)
 dc vlev 0.2 1.1 0.01
-let ovon = abs(@m.xon.msky130_fd_pr__nfet_01v8_lvt[vgs]) - abs(@m.xon.msky130_fd_pr__nfet_01v8_lvt[vth])
-let ovop = abs(@m.xop.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xop.msky130_fd_pr__pfet_01v8_lvt[vth])
-let ovout = (ovon gt ovop)*ovon + (ovon le ovop)*ovop
+gate_overdrive @m.xon.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xon.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xop.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xop.msky130_fd_pr__pfet_01v8_lvt[vth] output_switch_overdrive_v
 let rout = 10/abs(i(vdrop))*1e-3
-let output_switch_overdrive_v = vecmin(ovout)
 let output_switch_ron_kohm = vecmax(rout)*1e-3
 echo "output_switch_overdrive_v = $&output_switch_overdrive_v"
 set ov_output = "$&output_switch_overdrive_v"
@@ -102,10 +89,7 @@ echo "output_switch_ron_kohm = $&output_switch_ron_kohm"
 * GUARD SWITCH
 save @m.xkn.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xkn.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xkp.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xkp.msky130_fd_pr__pfet_01v8_lvt[vth]
 dc vglev $guardlow $guardhigh 0.01
-let ovkn = abs(@m.xkn.msky130_fd_pr__nfet_01v8_lvt[vgs]) - abs(@m.xkn.msky130_fd_pr__nfet_01v8_lvt[vth])
-let ovkp = abs(@m.xkp.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xkp.msky130_fd_pr__pfet_01v8_lvt[vth])
-let ovguard = (ovkn gt ovkp)*ovkn + (ovkn le ovkp)*ovkp
-let guard_switch_overdrive_v = vecmin(ovguard)
+gate_overdrive @m.xkn.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xkn.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xkp.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xkp.msky130_fd_pr__pfet_01v8_lvt[vth] guard_switch_overdrive_v
 echo "guard_switch_overdrive_v = $&guard_switch_overdrive_v"
 set ov_guard = "$&guard_switch_overdrive_v"
 

@@ -58,6 +58,12 @@ phase_margin margin_two 51.900 0.1
 phase_margin gain_two 1000 0.1
 phase_margin margin_three 21.470 0.1
 phase_margin loops_read 3 0
+gate overdrive 0.125 1e-6
+gate overdrive_swapped 0.125 1e-6
+gate ron_kohm 20 1e-6
+gate overdrive_missing -1e30 1e24
+gate ron_missing 1e30 1e24
+gate overdrive_n_only -0.3 1e-6
 phase_margin margin_open -180 0
 phase_margin gain_open 0.5 1e-4
 phase_margin open_read 0 0
