@@ -33,7 +33,9 @@ xoc iwout vcp od vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.
 * WIRING LOADS
 * wta is drawn inside rank_core, so its wiring lives here, rounded from the
 * extracted core (152 fF on each input, 97 fF on the floor, 219 fF on the
-* joined common node, split over its two sides of the loop break).
+* joined common node, split over its two sides of the loop break, 37 to 41 fF
+* on the sense-copy cascode sources, 64 fF on their gate and 27 fF on the
+* replica's).
 cww0 in0 0 150f
 cww1 in1 0 150f
 cww2 in2 0 150f
@@ -41,6 +43,12 @@ cww3 in3 0 150f
 cww4 xwta.floor 0 95f
 cwwg wg 0 110f
 cwws ws 0 110f
+cwy0 xwta.y0 0 40f
+cwy1 xwta.y1 0 40f
+cwy2 xwta.y2 0 40f
+cwy3 xwta.y3 0 40f
+cwcc xwta.vcc 0 65f
+cwya xwta.ya 0 27f
 
 * REJECTION PARTS
 * The pairs are opened inside reject, so its threshold mirror, flag stage and

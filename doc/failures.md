@@ -33,6 +33,8 @@ Attempts, each on the `column` deck at fast_hot (schematic):
 
 The cell is unchanged and the row stands in `signoff/pending`. The channel's `output_accuracy` is met with margin (0.161 uA at fast_hot before this change).
 
+A fourth attempt searched the cascode's W and L with its bias replica `xcpc` scaled to the same current density and the replica resistor `xrcp` from l=70 to 94 (`signoff sim` of `column`, schematic). No geometry met the row: the best read 0.1236 uA (W 30, L 1, `xrcp` l=82) and 0.124 uA (W 24, L 1, `xrcp` l=88) at fast_hot. Two errors trade against each other there. At 20 uA the memory has only 0.37 V across it against a saturation voltage of 0.34 V, so the 13 mV drain step costs 0.12 uA, and a longer cascode or a larger `xrcp` helps. At 2 uA after a 20 uA frame the sample has not settled when `smp` falls: the memory still carries 2.07 uA at the end of the 250 ns sample, and a larger cascode slows it further. With the sample stretched to 500 ns in a copy of the deck, the 2 uA error fell to 0.072 to 0.078 uA.
+
 ## Output mirror error at fast_hot
 
 With the follower-driven input cascode (above), `outmirror_stage` still read +0.125 uA at fast_hot with 20 uA, just over the 0.12 uA line of the output mirror. The copies' outputs sit at half the supply (0.99 V) while the diode's cascode drain sits at `iwout` (1.43 V), so the copies' lower devices see a slightly different Vsd through the finite gain of the L 1 cascodes, and the L 1 mirror devices turn that into current at 105 C.
