@@ -16,7 +16,7 @@ build/ermine_seq: rtl/ermine_seq.sv
 	iverilog -g2012 -o $@ $<
 
 # DRAWN CORE
-build/gds/rank_core.gds: layout/rank_core.tcl layout/wta.tcl layout/colmem.tcl
+build/gds/rank_core.gds: layout/rank_core.tcl layout/wta.tcl layout/colmem.tcl cells/wta.spice
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rank_core.tcl > build/gds/rank_core.log 2>&1 || { tail -20 build/gds/rank_core.log; exit 1; }
 	@test -s $@

@@ -265,8 +265,19 @@ proc wta::row {segments x y} {
 # CAPACITORS
 # Top plates reach metal3 through metal4 and a via3 2 um above the bottom
 # plate, clear of the plate's spacing to unrelated metal3.
+proc wta::mim_side {} {
+    set handle [open cells/wta.spice]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^xq0 \S+ \S+ sky130_fd_pr__cap_mim_m3_1 w=([0-9.]+) l=([0-9.]+)} $text -> w l] || $w != $l} {
+        error "cells/wta.spice has no square winner-node capacitor xq0"
+    }
+    return $w
+}
+
+# The side is read from the schematic, so the two can't disagree.
 proc wta::capacitors {top_nets x y} {
-    set side 9
+    set side [wta::mim_side]
     set half [expr {round($side * 100)}]
     # the bottom plate reaches 186 past the top plate, beyond the fixed box
     set reach [expr {$half + 186}]
