@@ -3,9 +3,8 @@ noise: held-current noise of a column memory at 10 uA, estimated
 * The memory samples with smp and smpd high, its gate joined to its drain, so
 * the gate-voltage noise that the hold capacitor freezes is the diode
 * connection's noise integrated over its own bandwidth. Times gm it is the
-* rms error of the held current. The kT/C figure of the hold capacitor is
-* printed beside it. ngspice devices are silent in transient, so this is an
-* estimate from .noise at the sampling operating point.
+* rms error of the held current. ngspice devices are silent in transient, so
+* this is an estimate from .noise at the sampling operating point.
 
 vdd vdd 0 {vdd}
 iref 0 ibias 5u
@@ -27,11 +26,7 @@ let id = @m.xmem.xm.msky130_fd_pr__pfet_01v8_lvt[id]
 noise v(xmem.g) icol dec 50 1 10g
 setplot noise2
 let vg_rms = onoise_total
-let kelvin = 273.15 + 27
-let c_hold = 0.32e-12
-let ktc_rms = sqrt(1.380649e-23*kelvin/c_hold)
 let held_noise_na = op1.gm*vg_rms*1e9
-let ktc_noise_na = op1.gm*ktc_rms*1e9
 let gm_us = op1.gm*1e6
 let memory_ua = abs(op1.id)*1e6
 echo "memory_ua = $&memory_ua"
@@ -39,6 +34,5 @@ echo "gm_us = $&gm_us"
 let gate_noise_uv = vg_rms*1e6
 echo "gate_noise_uv = $&gate_noise_uv"
 echo "held_noise_na = $&held_noise_na"
-echo "ktc_noise_na = $&ktc_noise_na"
 .endc
 .end
