@@ -51,7 +51,7 @@ channel: build
 # DATASHEET RECORDS, OUTSIDE CI
 records: build
 	$(SIGNOFF) sim records/records.toml error_sweep -j 3
-	$(SIGNOFF) sim records/records.toml rank_op --corner slow_cold --samples 40 --at base=2,5,10,15,18.5 -j 4
+	$(SIGNOFF) sim records/records.toml yield_op --corner slow_cold --samples 40 --at base=2,5,10,15,18.5 -j 4
 	$(SIGNOFF) sim records/records.toml noise --schematic
 	$(SIGNOFF) sim records/records.toml power_blocks
 	python3 records/plot_curves.py

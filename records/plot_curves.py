@@ -1,5 +1,5 @@
 """Datasheet curves from the records runs: ranked output error against input
-(error_sweep, three corners) and ranking yield against input level (rank_op,
+(error_sweep, three corners) and ranking yield against input level (yield_op,
 40 samples at slow_cold)."""
 
 import os
@@ -47,7 +47,7 @@ def main():
     axes.set_ylim(0, 1.05)
     axes.set_xlabel("lowest of four inputs, 0.5 uA apart (uA)")
     axes.set_ylabel("ranking yield")
-    axes.set_title("Ranking yield, 40 samples at slow_cold, extracted rank_core (records rank_op)",
+    axes.set_title("Ranking yield, 40 samples at slow_cold, extracted rank_core (records yield_op)",
                    fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()

@@ -39,7 +39,7 @@ def ranked(log):
 
 
 def level_yield(level):
-    folder = os.path.join(RUNS, "ermine.sim.rank_op", "spec", "rank_op")
+    folder = os.path.join(RUNS, "ermine.sim.yield_op", "spec", "yield_op")
     verdicts = [ranked(os.path.join(folder, f"slow_cold_base_{level}_sample_{sample}", "run.log"))
                 for sample in range(1, SAMPLES + 1)]
     return sum(verdicts) / len(verdicts)
