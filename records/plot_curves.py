@@ -41,7 +41,7 @@ def main():
     levels = [float(level) for level in LEVELS]
     yields = [level_yield(level) for level in LEVELS]
     for level, value in zip(LEVELS, yields):
-        print(f"rank_op slow_cold base {level} uA: yield {value:.3f} over {SAMPLES} samples")
+        print(f"yield_op slow_cold base {level} uA: yield {value:.3f} over {SAMPLES} samples")
     axes.plot(levels, yields, marker="o")
     axes.axhline(0.95, color="grey", linestyle="--", linewidth=1)
     axes.set_ylim(0, 1.05)
