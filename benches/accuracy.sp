@@ -1,8 +1,9 @@
 accuracy: ranked outputs against their inputs, 2 to 20 uA
 
-* Five frames with h = 4, each starting at the clock rise t_n = 1 us + 3 us n;
-* photocurrents change 0.4 us before a frame. Outputs are read 2.8 us into the
-* frame, just before the next reset. Each rank's output differs by at least
+* Five frames with h = 4, each starting at the clock rise t_n = 1 us + 3 us n
+* and lasting 2.75 us; photocurrents change 0.4 us before a frame, after the
+* last capture of the frame before. Outputs are read 2.8 us into the frame,
+* just before the next reset. Each rank's output differs by at least
 * 1 uA from the frame before, so a stale output cannot pass.
 *   frame  columns (uA)              ranked outputs (uA)
 *   0      2    19   8    14         19   14   8    2

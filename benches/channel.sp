@@ -1,8 +1,9 @@
 channel: reset plus four ranks at 4 MHz with the sequencer
 
 * FRAMES
-* Each frame starts at the clock rise t_n = 1 us + 3 us n and lasts 2.5 us for
-* h = 4. Photocurrents change 0.4 us before a frame. The h = 1 and h = 3
+* Each frame starts at the clock rise t_n = 1 us + 3 us n and lasts 2.75 us
+* for h = 4. Photocurrents change 0.4 us before a frame, in the last cycle
+* of an h = 4 frame, after its last capture. The h = 1 and h = 3
 * frames end on the edges that register vt0 and vt1.
 *   frame 0, h = 4: 10.5  9.0 10.0  9.5 uA -> codes 0 2 3 1
 *   frame 1, h = 4:  9.0 10.5  9.5 10.0 uA -> codes 1 3 2 0
@@ -107,9 +108,10 @@ count_wrong code_all expected_code expected_valid wrong
 worst_error out_all expected_ua expected_valid worst
 
 * An excluded column must stay below the decision threshold in every later
-* rank of its frame: column 0 after rank 0 of frame 0, column 1 of frame 1.
-window v(dhi0) max 2.1u 3.5u late0 reads_ok
-window v(dhi1) max 5.1u 6.5u late1 reads_ok
+* rank of its frame: column 0 after rank 0 of frame 0, column 1 of frame 1,
+* from 225 ns after the exclusion to the frame end.
+window v(dhi0) max 2.35u 3.75u late0 reads_ok
+window v(dhi1) max 5.35u 6.75u late1 reads_ok
 let wrong = wrong + (late0 gt half) + (late1 gt half)
 
 figure_if_read reads_ok 98 worst 1e3 error_ua

@@ -2,7 +2,7 @@ column front end: pixel, column line and memory
 .include fixtures/column.sp
 
 vdd vdd 0 {vdd}
-.param frame=2.5u
+.param frame=2.75u
 
 * BIAS
 iref vdd ibias 5u
@@ -11,15 +11,15 @@ xbias ibias vbn vcn vcp vcas vof vdd 0 bias
 * PHOTOCURRENT
 * 20, 2, 0, 2, 0, 20 and 20 uA, one frame each. The current steps at the frame
 * edge, so every sample starts from the park level of the frame before.
-iph pd 0 pwl(0 20u 2.499u 20u 2.5u 2u 4.999u 2u 5u 0 7.499u 0 7.5u 2u 9.999u 2u 10u 0 12.499u 0 12.5u 20u)
+iph pd 0 pwl(0 20u 2.749u 20u 2.75u 2u 5.499u 2u 5.5u 0 8.249u 0 8.25u 2u 10.999u 2u 11u 0 13.749u 0 13.75u 20u)
 
 * ROW AND PHASES
-* Reset r0 and r1 raise smp and smpd, r2 smpd alone, then the output holds.
+* Reset r0 to r3 raise smp and smpd, r4 smpd alone, then the output holds.
 xrow 0 0 0 vdd vdd sel sky130_fd_sc_hd__inv_2
-vsmp smpsrc 0 pulse(0 {vdd} 0 1n 1n 249n {frame})
-vsmpd smpdsrc 0 pulse(0 {vdd} 0 1n 1n 374n {frame})
+vsmp smpsrc 0 pulse(0 {vdd} 0 1n 1n 499n {frame})
+vsmpd smpdsrc 0 pulse(0 {vdd} 0 1n 1n 624n {frame})
 * exclusion 1 us into the hold of the last frame
-vex exsrc 0 pwl(0 0 16.5u 0 16.501u {vdd} 17.499u {vdd} 17.5u 0)
+vex exsrc 0 pwl(0 0 18.25u 0 18.251u {vdd} 19.249u {vdd} 19.25u 0)
 xbsmp smpsrc 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2
 xbsmpd smpdsrc 0 0 vdd vdd smpd sky130_fd_sc_hd__buf_2
 xbex exsrc 0 0 vdd vdd ex sky130_fd_sc_hd__buf_2
@@ -52,22 +52,22 @@ set num_threads=1
 * measurements of benches/measure, called by name
 set sourcepath = ( $ROOT/benches/measure )
 save v(col) v(out) v(vdd) v(xmem.s) v(xmem.n) v(xcol.pdlit) i(vout) i(vsel)
-tran 0.5n 17.5u
+tran 0.5n 19.25u
 let iout = i(vout)*1e6
 let iovf = i(vsel)*1e9
 let reads_ok = 0
 
 * SAMPLING LEVEL OF THE LINE
-read_at v(col) 245n col_line_v_20ua reads_ok
-read_at v(col) 2.745u col_line_v_2ua reads_ok
+read_at v(col) 495n col_line_v_20ua reads_ok
+read_at v(col) 3.245u col_line_v_2ua reads_ok
 
 * HELD OUTPUT ERROR
-read_at iout 2.4u held_20_first reads_ok
+read_at iout 2.65u held_20_first reads_ok
 let held_reads = 0
-read_at iout 4.9u held_2_after20 held_reads
-read_at iout 9.9u held_2_afterdark held_reads
-read_at iout 14.9u held_20_afterdark held_reads
-read_at iout 16.4u held_20_after20 held_reads
+read_at iout 5.4u held_2_after20 held_reads
+read_at iout 10.9u held_2_afterdark held_reads
+read_at iout 16.4u held_20_afterdark held_reads
+read_at iout 18.15u held_20_after20 held_reads
 let e1 = held_2_after20 - 2
 let e2 = held_2_afterdark - 2
 let e3 = held_20_afterdark - 20
@@ -90,10 +90,10 @@ echo "out_error_ua = $&out_error"
 
 * DROOP OVER 1.9 US
 let droop_reads = 0
-read_at iout 12.95u hold_start_20ua droop_reads
-read_at iout 14.85u hold_end_20ua droop_reads
-read_at iout 7.95u hold_start_2ua droop_reads
-read_at iout 9.85u hold_end_2ua droop_reads
+read_at iout 14.45u hold_start_20ua droop_reads
+read_at iout 16.35u hold_end_20ua droop_reads
+read_at iout 8.95u hold_start_2ua droop_reads
+read_at iout 10.85u hold_end_2ua droop_reads
 let droop20 = hold_end_20ua - hold_start_20ua
 let droop2 = hold_end_2ua - hold_start_2ua
 echo "droop_20ua = $&droop20"
@@ -110,18 +110,18 @@ figure_if_read droop_reads 4 droop 1e3 droop_figure
 echo "droop_ua = $&droop_figure"
 
 * EXCLUSION
-read_at iout 17.3u excluded_ua reads_ok
+read_at iout 19.05u excluded_ua reads_ok
 
 * UNSELECTED LIT PIXEL AND OVERFLOW
-window v(xcol.pdlit) min 100n 17.5u pd_unselected_v reads_ok
-window iovf max 100n 17.5u overflow_na reads_ok
-read_at v(out) 14.9u out_v_20ua reads_ok
+window v(xcol.pdlit) min 100n 19.25u pd_unselected_v reads_ok
+window iovf max 100n 19.25u overflow_na reads_ok
+read_at v(out) 16.4u out_v_20ua reads_ok
 
 * HOLD HEADROOM AT 20 UA
 let vsdm = v(vdd) - v(xmem.s)
 let vsdc = v(xmem.s) - v(xmem.n)
-read_at vsdm 14.9u memory_vsd_v reads_ok
-read_at vsdc 14.9u cascode_vsd_v reads_ok
+read_at vsdm 16.4u memory_vsd_v reads_ok
+read_at vsdc 16.4u cascode_vsd_v reads_ok
 echo "reads_ok = $&reads_ok"
 .endc
 .end

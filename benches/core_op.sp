@@ -3,8 +3,8 @@ core_op: rank_core alone, successive exclusion and ringing of the winner node
 * Inputs 9.0, 9.5, 10.0 and 10.5 uA. Order a holds 10.5 9.0 10.0 9.5 uA on
 * columns 0 to 3, order b holds 9.0 10.5 9.5 10.0 uA. Column fixtures feed each
 * core; decide and an output mirror are its loads. The memories sample from
-* 0.1 to 0.35 us and the input opens at 0.475 us. Decisions are read at the
-* sequencer's ckn rises (0.85, 1.35, 1.85 and 2.35 us) and the expected
+* 0.1 to 0.6 us and the input opens at 0.725 us. Decisions are read at the
+* sequencer's ckn rises (1.1, 1.6, 2.1 and 2.6 us) and the expected
 * winner is excluded 125 ns after each read.
 
 vdd vdd 0 {vdd}
@@ -12,16 +12,16 @@ iref 0 ibias 5u
 xbias ibias vbn vcn vcp vcas vof vdd 0 bias
 
 * PHASES
-vsmp smp_in 0 pwl(0 0 100n 0 101n {vdd} 350n {vdd} 351n 0)
-vsmpd smpd_in 0 pwl(0 0 100n 0 101n {vdd} 475n {vdd} 476n 0)
+vsmp smp_in 0 pwl(0 0 100n 0 101n {vdd} 600n {vdd} 601n 0)
+vsmpd smpd_in 0 pwl(0 0 100n 0 101n {vdd} 725n {vdd} 726n 0)
 xbsmp smp_in 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2
 xbsmpd smpd_in 0 0 vdd vdd smpd sky130_fd_sc_hd__buf_2
 xrow vdd 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2
 
 * EXCLUSIONS
-vfirst first_in 0 pwl(0 0 0.975u 0 0.976u {vdd})
-vsecond second_in 0 pwl(0 0 1.475u 0 1.476u {vdd})
-vthird third_in 0 pwl(0 0 1.975u 0 1.976u {vdd})
+vfirst first_in 0 pwl(0 0 1.225u 0 1.226u {vdd})
+vsecond second_in 0 pwl(0 0 1.725u 0 1.726u {vdd})
+vthird third_in 0 pwl(0 0 2.225u 0 2.226u {vdd})
 xbfirst first_in 0 0 vdd vdd first sky130_fd_sc_hd__buf_2
 xbsecond second_in 0 0 vdd vdd second sky130_fd_sc_hd__buf_2
 xbthird third_in 0 0 vdd vdd third sky130_fd_sc_hd__buf_2
@@ -83,7 +83,7 @@ set num_threads=1
 * measurements of benches/measure, called by name
 set sourcepath = ( $ROOT/benches/measure )
 save vdd dhia0 dhia1 dhia2 dhia3 dhib0 dhib1 dhib2 dhib3 xcorea.in1 xcorea.in2 xcorea.in3
-tran 1n 2.4u
+tran 1n 2.65u
 
 * DECISIONS
 * Each read is a row of four dhi levels; the expected pattern has one high.
@@ -91,7 +91,7 @@ let half = 0.5*v(vdd)[0]
 let wrong = 0
 let reads_ok = 0
 let reads = vector(4)
-compose reads values 0.85u 1.35u 1.85u 2.35u
+compose reads values 1.1u 1.6u 2.1u 2.6u
 let expect_a = vector(16)
 compose expect_a values 1 0 0 0  0 0 1 0  0 0 0 1  0 1 0 0
 let expect_b = vector(16)
@@ -128,10 +128,10 @@ echo "ranked = $&ranked"
 linearize vdd xcorea.in1 xcorea.in2 xcorea.in3
 let overshoot_mv = 1e3
 let settle_ns = 1e3
-if time[length(time) - 1] gt 2.35e-6
-  settling v(xcorea.in2) 0.975e-6 1.35e-6 0.01 over2 late2
-  settling v(xcorea.in3) 1.475e-6 1.85e-6 0.01 over3 late3
-  settling v(xcorea.in1) 1.975e-6 2.35e-6 0.01 over1 late1
+if time[length(time) - 1] gt 2.6e-6
+  settling v(xcorea.in2) 1.225e-6 1.6e-6 0.01 over2 late2
+  settling v(xcorea.in3) 1.725e-6 2.1e-6 0.01 over3 late3
+  settling v(xcorea.in1) 2.225e-6 2.6e-6 0.01 over1 late1
   let overshoot_mv = 1e3*max(over2, max(over3, over1))
   let settle_ns = 1e9*max(late2, max(late3, late1))
 end

@@ -1,8 +1,9 @@
 flags: absolute and relative rejection 0.5 uA either side of the thresholds
 
-* Seven frames with h = 2, each starting at the clock rise t_n = 1 us + 2.5 us n.
-* Thresholds are 5 uA (absolute) and 2 uA (relative). Photocurrents change
-* 0.4 us before a frame.
+* Seven frames with h = 2, each starting at the clock rise t_n = 1 us + 2.5 us n
+* and lasting 2.25 us. Thresholds are 5 uA (absolute) and 2 uA (relative).
+* Photocurrents change 0.4 us before a frame, in the last cycle of the frame
+* before, while the copies that the flags compare hold.
 *   frame  columns (uA)              abs_reject  rel_reject
 *   0      0    4.5  0    0          1           0
 *   1      0    0    5.5  0          0           0

@@ -3,10 +3,10 @@ rank_op: ranking by successive exclusion, two column orders
 * Inputs are base + k spacing uA. Order a holds k = 3 0 2 1 on columns 0 to 3
 * (10.5 9.0 10.0 9.5 uA at the default), order b holds k = 0 3 1 2. Each
 * order has its own columns, core, decide and output-mirror load, so every
-* sample draws mismatch for both. The memories sample from 0.1 to 0.35 us and
-* the input opens at 0.475 us. The bench keeps the sequencer's rank period:
+* sample draws mismatch for both. The memories sample from 0.1 to 0.6 us and
+* the input opens at 0.725 us. The bench keeps the sequencer's rank period:
 * decisions are read where the sequencer registers them, at the rise of ckn
-* (0.85, 1.35, 1.85 and 2.35 us), and the expected winner is excluded at the
+* (1.1, 1.6, 2.1 and 2.6 us), and the expected winner is excluded at the
 * fall of ckn, 125 ns later.
 .param base = 9.0 spacing = 0.5
 
@@ -15,22 +15,22 @@ iref 0 ibias 5u
 xbias ibias vbn vcn vcp vcas vof vdd 0 bias
 
 * PHASES
-vsmp smp_in 0 pwl(0 0 100n 0 101n {vdd} 350n {vdd} 351n 0)
-vsmpd smpd_in 0 pwl(0 0 100n 0 101n {vdd} 475n {vdd} 476n 0)
+vsmp smp_in 0 pwl(0 0 100n 0 101n {vdd} 600n {vdd} 601n 0)
+vsmpd smpd_in 0 pwl(0 0 100n 0 101n {vdd} 725n {vdd} 726n 0)
 xbsmp smp_in 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2
 xbsmpd smpd_in 0 0 vdd vdd smpd sky130_fd_sc_hd__buf_2
 xrow vdd 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2
 
 * EXCLUSIONS
 * order a excludes columns 0, 2, 3; order b excludes 1, 3, 2
-vexa0 exa0_in 0 pwl(0 0 0.975u 0 0.976u {vdd})
+vexa0 exa0_in 0 pwl(0 0 1.225u 0 1.226u {vdd})
 vexa1 exa1_in 0 0
-vexa2 exa2_in 0 pwl(0 0 1.475u 0 1.476u {vdd})
-vexa3 exa3_in 0 pwl(0 0 1.975u 0 1.976u {vdd})
+vexa2 exa2_in 0 pwl(0 0 1.725u 0 1.726u {vdd})
+vexa3 exa3_in 0 pwl(0 0 2.225u 0 2.226u {vdd})
 vexb0 exb0_in 0 0
-vexb1 exb1_in 0 pwl(0 0 0.975u 0 0.976u {vdd})
-vexb2 exb2_in 0 pwl(0 0 1.975u 0 1.976u {vdd})
-vexb3 exb3_in 0 pwl(0 0 1.475u 0 1.476u {vdd})
+vexb1 exb1_in 0 pwl(0 0 1.225u 0 1.226u {vdd})
+vexb2 exb2_in 0 pwl(0 0 2.225u 0 2.226u {vdd})
+vexb3 exb3_in 0 pwl(0 0 1.725u 0 1.726u {vdd})
 xbexa0 exa0_in 0 0 vdd vdd exa0 sky130_fd_sc_hd__buf_2
 xbexa1 exa1_in 0 0 vdd vdd exa1 sky130_fd_sc_hd__buf_2
 xbexa2 exa2_in 0 0 vdd vdd exa2 sky130_fd_sc_hd__buf_2
@@ -107,7 +107,7 @@ set sourcepath = ( $ROOT/benches/measure )
 save vdd dhia0 dhia1 dhia2 dhia3 dhib0 dhib1 dhib2 dhib3
 + i(vsa0) i(vsa1) i(vsa2) i(vsa3) i(vsb0) i(vsb1) i(vsb2) i(vsb3)
 + @m.xdeca.xr.msky130_fd_pr__nfet_01v8[id] @m.xdecb.xr.msky130_fd_pr__nfet_01v8[id]
-tran 2n 2.4u
+tran 2n 2.65u
 
 * The verdict starts failed and is set only when all 32 columns are read:
 * the replica, the level and the sense current at each.
@@ -116,7 +116,7 @@ let wrong = 0
 let reads_ok = 0
 let worst_margin = 1e3
 let reads = vector(4)
-compose reads values 0.85u 1.35u 1.85u 2.35u
+compose reads values 1.1u 1.6u 2.1u 2.6u
 
 * expected winner at each read
 let win_a = vector(4)
@@ -208,10 +208,10 @@ echo "ranked = $&ranked"
 linearize vdd dhia1 dhia2 dhia3
 let half = 0.5*v(vdd)[0]
 let resolve_ns = 1e3
-if time[length(time) - 1] gt 2.35e-6
-  time_below v(dhia2) half 0.975e-6 1.35e-6 resolve1
-  time_below v(dhia3) half 1.475e-6 1.85e-6 resolve2
-  time_below v(dhia1) half 1.975e-6 2.35e-6 resolve3
+if time[length(time) - 1] gt 2.6e-6
+  time_below v(dhia2) half 1.225e-6 1.6e-6 resolve1
+  time_below v(dhia3) half 1.725e-6 2.1e-6 resolve2
+  time_below v(dhia1) half 2.225e-6 2.6e-6 resolve3
   let resolve_ns = max(resolve1, max(resolve2, resolve3))*1e9
 end
 echo "resolve_ns = $&resolve_ns"

@@ -252,7 +252,7 @@ module seq_bench;
   endtask
 
   function automatic int frame_cycles(input int ranks);
-    return (ranks == 2) ? 8 : 2 + 2 * ranks;
+    return (ranks == 2) ? 9 : 3 + 2 * ranks;
   endfunction
 
   // Thresholds closer than 0.3 uA to the value a flag compares are moved away,
@@ -304,7 +304,7 @@ module seq_bench;
           wait_until(t0 + HALF * j + HALF / 2);
           ref_ex = 4'b0000;
           for (int r = 0; r < ranks; r++)
-            if (j >= 2 * (3 + 2 * r) + 1) ref_ex |= ref_pick[r];
+            if (j >= 2 * (4 + 2 * r) + 1) ref_ex |= ref_pick[r];
           check(ex === ref_ex, $sformatf("%s: half-cycle %0d ex %b expected %b", label, j, ex, ref_ex));
           check(done === 1'b0, $sformatf("%s: half-cycle %0d done low inside the frame", label, j));
           check(unknown_bits() == 0, $sformatf("%s: half-cycle %0d outputs known", label, j));

@@ -10,12 +10,12 @@ xclk1 clk_src 0 0 vdd vdd clk_b sky130_fd_sc_hd__inv_2
 xclk2 clk_b 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 
 * CONTROL
-* Frame A (h = 4) starts at 850 ns and ends at 3350 ns; frame B (h = 2) runs
-* from 3600 ns to 5600 ns, since start is held over the idle cycle. An h = 2
-* frame is eight cycles, as vt1 is taken two cycles after r1en.
+* Frame A (h = 4) starts at 850 ns and ends at 3600 ns; frame B (h = 2) runs
+* from 3850 ns to 6100 ns, since start is held over the idle cycle. An h = 2
+* frame is nine cycles, as vt1 is taken two cycles after r1en.
 vrst rst_src 0 pwl(0 0 300n 0 302n {vdd})
-vstart start_src 0 pwl(0 0 700n 0 702n {vdd} 3700n {vdd} 3702n 0)
-vh1 h1_src 0 pwl(0 {vdd} 3450n {vdd} 3452n 0)
+vstart start_src 0 pwl(0 0 700n 0 702n {vdd} 3950n {vdd} 3952n 0)
+vh1 h1_src 0 pwl(0 {vdd} 3700n {vdd} 3702n 0)
 vh0 h0_src 0 {vdd}
 xbrst rst_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 xbstart start_src 0 0 vdd vdd start sky130_fd_sc_hd__buf_2
@@ -26,14 +26,14 @@ xbh0 h0_src 0 0 vdd vdd h0 sky130_fd_sc_hd__buf_2
 * Each rank's pattern arrives 40 ns after the previous rise of ckn, so only a
 * capture at that edge gives the expected codes: 2, 1, 0 and none in frame A
 * (dhi over dlo, an excluded dhi, lowest number first), 3 and none in frame B.
-vdhi0 dhi0_src 0 pwl(0 0 2140n 0 2142n {vdd} 2640n {vdd} 2642n 0)
+vdhi0 dhi0_src 0 pwl(0 0 2390n 0 2392n {vdd} 2890n {vdd} 2892n 0)
 vdhi1 dhi1_src 0 0
-vdhi2 dhi2_src 0 pwl(0 0 1400n 0 1402n {vdd} 2140n {vdd} 2142n 0)
-vdhi3 dhi3_src 0 pwl(0 0 2140n 0 2142n {vdd} 2640n {vdd} 2642n 0 3140n 0 3142n {vdd})
-vdlo0 dlo0_src 0 pwl(0 0 1400n 0 1402n {vdd} 1640n {vdd} 1642n 0)
-vdlo1 dlo1_src 0 pwl(0 0 1400n 0 1402n {vdd} 2140n {vdd} 2142n 0)
-vdlo2 dlo2_src 0 pwl(0 0 1400n 0 1402n {vdd} 1640n {vdd} 1642n 0)
-vdlo3 dlo3_src 0 pwl(0 0 1400n 0 1402n {vdd} 2140n {vdd} 2142n 0)
+vdhi2 dhi2_src 0 pwl(0 0 1650n 0 1652n {vdd} 2390n {vdd} 2392n 0)
+vdhi3 dhi3_src 0 pwl(0 0 2390n 0 2392n {vdd} 2890n {vdd} 2892n 0 3390n 0 3392n {vdd})
+vdlo0 dlo0_src 0 pwl(0 0 1650n 0 1652n {vdd} 1890n {vdd} 1892n 0)
+vdlo1 dlo1_src 0 pwl(0 0 1650n 0 1652n {vdd} 2390n {vdd} 2392n 0)
+vdlo2 dlo2_src 0 pwl(0 0 1650n 0 1652n {vdd} 1890n {vdd} 1892n 0)
+vdlo3 dlo3_src 0 pwl(0 0 1650n 0 1652n {vdd} 2390n {vdd} 2392n 0)
 xbdhi0 dhi0_src 0 0 vdd vdd dhi0 sky130_fd_sc_hd__buf_2
 xbdhi1 dhi1_src 0 0 vdd vdd dhi1 sky130_fd_sc_hd__buf_2
 xbdhi2 dhi2_src 0 0 vdd vdd dhi2 sky130_fd_sc_hd__buf_2
@@ -44,10 +44,11 @@ xbdlo2 dlo2_src 0 0 vdd vdd dlo2 sky130_fd_sc_hd__buf_2
 xbdlo3 dlo3_src 0 0 vdd vdd dlo3 sky130_fd_sc_hd__buf_2
 
 * FLAGS
-* vt0 is right only around 1850 ns (end of rank 0 in frame A); vt1 is wrong
-* until 2500 ns in frame A and high around 5600 ns in frame B.
-vvt0 vt0_src 0 pwl(0 0 1700n 0 1702n {vdd} 2000n {vdd} 2002n 0)
-vvt1 vt1_src 0 pwl(0 0 1000n 0 1002n {vdd} 2500n {vdd} 2502n 0 5450n 0 5452n {vdd} 5750n {vdd} 5752n 0)
+* vt0 is right only around 2100 ns (end of rank 0 in frame A); vt1 is wrong
+* until 2750 ns in frame A, past r1en at 2600 ns, and high around 6100 ns in
+* frame B.
+vvt0 vt0_src 0 pwl(0 0 1950n 0 1952n {vdd} 2250n {vdd} 2252n 0)
+vvt1 vt1_src 0 pwl(0 0 1000n 0 1002n {vdd} 2750n {vdd} 2752n 0 5950n 0 5952n {vdd} 6250n {vdd} 6252n 0)
 xbvt0 vt0_src 0 0 vdd vdd vt0 sky130_fd_sc_hd__buf_2
 xbvt1 vt1_src 0 0 vdd vdd vt1 sky130_fd_sc_hd__buf_2
 
@@ -80,7 +81,7 @@ set sourcepath = ( $ROOT/benches/measure )
 save vdd clk smp smpd ckp ckn ck0 ck1 ck2 ck3 ex0 ex1 ex2 ex3 r1en
 + code0_1 code0_0 code1_1 code1_0 code2_1 code2_0 code3_1 code3_0
 + valid0 valid1 valid2 valid3 abs_reject rel_reject rel_valid done
-tran 1n 5900n
+tran 1n 6400n
 linearize
 let half = 0.5*v(vdd)[0]
 
@@ -109,8 +110,8 @@ let gap_ns = (ckn_rise - ckp_fall)*1e9
 
 * RESULTS
 * read 100 ns after done in frame A and 150 ns after done in frame B
-let ta = 3450
-let tb = 5750
+let ta = 3700
+let tb = 6250
 let codes_a = 1000*(2*(v(code0_1)[ta] gt half) + (v(code0_0)[ta] gt half)) + 100*(2*(v(code1_1)[ta] gt half) + (v(code1_0)[ta] gt half)) + 10*(2*(v(code2_1)[ta] gt half) + (v(code2_0)[ta] gt half)) + 2*(v(code3_1)[ta] gt half) + (v(code3_0)[ta] gt half)
 let codes_b = 1000*(2*(v(code0_1)[tb] gt half) + (v(code0_0)[tb] gt half)) + 100*(2*(v(code1_1)[tb] gt half) + (v(code1_0)[tb] gt half)) + 10*(2*(v(code2_1)[tb] gt half) + (v(code2_0)[tb] gt half)) + 2*(v(code3_1)[tb] gt half) + (v(code3_0)[tb] gt half)
 let valid_a = (v(valid0)[ta] gt half) + 2*(v(valid1)[ta] gt half) + 4*(v(valid2)[ta] gt half) + 8*(v(valid3)[ta] gt half)
@@ -131,7 +132,7 @@ compose seen values $&ckn_pulses $&ckp_pulses $&smp_pulses $&ck0_pulses $&ck3_pu
 if vecmax(abs(seen - counts)) gt 0.5
   let ok = 0
 end
-if abs(frame_a_ns - 2500) gt 5 or abs(frame_b_ns - 2000) gt 5
+if abs(frame_a_ns - 2750) gt 5 or abs(frame_b_ns - 2250) gt 5
   let ok = 0
 end
 if abs(ckn_width_ns - 125) gt 5 or abs(gap_ns - 125) gt 5

@@ -1,7 +1,7 @@
 tie: near and exact ties through the whole channel
 
 * FRAMES
-* Each frame starts at the clock rise t_n = 1 us + 2.75 us n and lasts 2.5 us
+* Each frame starts at the clock rise t_n = 1 us + 3 us n and lasts 2.75 us
 * for h = 4; the next start is taken one cycle after done. Photocurrents
 * change 0.15 us before a frame, while every memory holds. Columns 1 and 3
 * hold the pair, 0 and 2 hold 9.0 and 8.0 uA.
@@ -13,23 +13,23 @@ tie: near and exact ties through the whole channel
 *   frame 5: 5.0 20.0 20.0 20.0  uA, three-way tie
 *   frame 6: 20.0 20.0 20.0 20.0 uA, four-way tie
 .param it0_ua = 5 it1_ua = 2
-ipd0 pd0 0 pwl(0 9u 14.6u 9u 14.61u 5u 17.35u 5u 17.36u 20u)
-ipd1 pd1 0 pwl(0 10u 6.35u 10u 6.36u 10.01u 9.1u 10.01u 9.11u 10u 11.85u 10u 11.86u 10.05u
-+ 14.6u 10.05u 14.61u 20u)
-ipd2 pd2 0 pwl(0 8u 14.6u 8u 14.61u 20u)
-ipd3 pd3 0 pwl(0 10u 3.6u 10u 3.61u 10.01u 6.35u 10.01u 6.36u 10u 9.1u 10u 9.11u 10.05u
-+ 11.85u 10.05u 11.86u 10u 14.6u 10u 14.61u 20u)
+ipd0 pd0 0 pwl(0 9u 15.85u 9u 15.86u 5u 18.85u 5u 18.86u 20u)
+ipd1 pd1 0 pwl(0 10u 6.85u 10u 6.86u 10.01u 9.85u 10.01u 9.86u 10u 12.85u 10u 12.86u 10.05u
++ 15.85u 10.05u 15.86u 20u)
+ipd2 pd2 0 pwl(0 8u 15.85u 8u 15.86u 20u)
+ipd3 pd3 0 pwl(0 10u 3.85u 10u 3.86u 10.01u 6.85u 10.01u 6.86u 10u 9.85u 10u 9.86u 10.05u
++ 12.85u 10.05u 12.86u 10u 15.85u 10u 15.86u 20u)
 
 * LOGIC INPUTS
 * start is high across each frame's first clock rise
 vrst rst_in 0 pwl(0 0 300n 0 302n {vdd})
 vstart start_in 0 pwl(0 0 900n 0 902n {vdd} 1100n {vdd} 1102n 0
-+ 3650n 0 3652n {vdd} 3850n {vdd} 3852n 0
-+ 6400n 0 6402n {vdd} 6600n {vdd} 6602n 0
-+ 9150n 0 9152n {vdd} 9350n {vdd} 9352n 0
-+ 11900n 0 11902n {vdd} 12100n {vdd} 12102n 0
-+ 14650n 0 14652n {vdd} 14850n {vdd} 14852n 0
-+ 17400n 0 17402n {vdd} 17600n {vdd} 17602n 0)
++ 3900n 0 3902n {vdd} 4100n {vdd} 4102n 0
++ 6900n 0 6902n {vdd} 7100n {vdd} 7102n 0
++ 9900n 0 9902n {vdd} 10100n {vdd} 10102n 0
++ 12900n 0 12902n {vdd} 13100n {vdd} 13102n 0
++ 15900n 0 15902n {vdd} 16100n {vdd} 16102n 0
++ 18900n 0 18902n {vdd} 19100n {vdd} 19102n 0)
 vh1 h1_in 0 {vdd}
 vh0 h0_in 0 {vdd}
 
@@ -41,7 +41,7 @@ set num_threads=1
 set sourcepath = ( $ROOT/benches/measure )
 save vdd code0_1 code0_0 code1_1 code1_0 code2_1 code2_0 code3_1 code3_0
 + valid0 valid1 valid2 valid3
-tran 5n 20.2u
+tran 5n 21.9u
 let half = 0.5*v(vdd)[0]
 
 * FRAMES THROUGH THE CHANNEL
@@ -56,7 +56,7 @@ let frames_read = 0
 let failures = 0
 let frame = 0
 while frame lt 7
-  let t_read = 1u + 2.75u*frame + 2.6u
+  let t_read = 1u + 3u*frame + 2.8u
   let frame_reads = 0
   read_at v(code0_1) t_read c01 frame_reads
   read_at v(code0_0) t_read c00 frame_reads

@@ -3,8 +3,8 @@ tie_spacing: the spacing d* at 10 uA below which two columns both pass dhi
 * Columns 1 and 3 hold 10 uA and 10 uA + spacing, 0 and 2 hold 9.0 and 8.0 uA.
 * Order a puts the larger on column 3, order b on column 1, each with its own
 * columns, core, decide and output-mirror load. The memories sample from 0.1
-* to 0.35 us, the input opens at 0.475 us, and the decisions are read 375 ns
-* later, at 0.85 us, where the sequencer's first ckn rise registers them.
+* to 0.6 us, the input opens at 0.725 us, and the decisions are read 375 ns
+* later, at 1.1 us, where the sequencer's first ckn rise registers them.
 .param spacing = 0.2
 
 vdd vdd 0 {vdd}
@@ -12,8 +12,8 @@ iref 0 ibias 5u
 xbias ibias vbn vcn vcp vcas vof vdd 0 bias
 
 * PHASES
-vsmp smp_in 0 pwl(0 0 100n 0 101n {vdd} 350n {vdd} 351n 0)
-vsmpd smpd_in 0 pwl(0 0 100n 0 101n {vdd} 475n {vdd} 476n 0)
+vsmp smp_in 0 pwl(0 0 100n 0 101n {vdd} 600n {vdd} 601n 0)
+vsmpd smpd_in 0 pwl(0 0 100n 0 101n {vdd} 725n {vdd} 726n 0)
 xbsmp smp_in 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2
 xbsmpd smpd_in 0 0 vdd vdd smpd sky130_fd_sc_hd__buf_2
 xrow vdd 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2
@@ -84,12 +84,12 @@ let step = 0
 while step lt 7
   alterparam spacing = $&trial
   reset
-  tran 2n 0.9u
+  tran 2n 1.15u
   let reads_ok = 0
-  read_at v(dhia1) 0.85u a_small reads_ok
-  read_at v(dhia3) 0.85u a_large reads_ok
-  read_at v(dhib3) 0.85u b_small reads_ok
-  read_at v(dhib1) 0.85u b_large reads_ok
+  read_at v(dhia1) 1.1u a_small reads_ok
+  read_at v(dhia3) 1.1u a_large reads_ok
+  read_at v(dhib3) 1.1u b_small reads_ok
+  read_at v(dhib1) 1.1u b_large reads_ok
   let half = 0.5*v(vdd)[0]
   let read = reads_ok eq 4
   let apart = (a_small lt half)*(a_large gt half)*(b_small lt half)*(b_large gt half)

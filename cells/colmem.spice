@@ -37,8 +37,9 @@ xch g vdd sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 $ 0.32 pF at cap low
 
 * GUARD
 * The gate switch is split in two. While holding, the middle node follows the
-* parked line, which sits within a few millivolts of the hold node, so the
-* inner switch leaks almost nothing at fast_hot.
+* parked line, which sits 115 mV (2 uA) to 150 mV (20 uA) below the hold node
+* at fast_hot, so the inner switch sees that drop rather than the 0.9 to
+* 1.4 V from the hold node down to n.
 xmn m smp n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmp m smpb n m sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xkn m smpb col vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

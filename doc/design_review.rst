@@ -71,7 +71,9 @@ that is not built yet is listed in ``signoff/pending``.
    * - R11
      - The sample window is 250 ns, and a 2 uA column starting above its level needs longer.
      - medium
-     - The column line is parked at or below its sampling level while holding.
+     - The column line is parked at or below its sampling level while holding. Once the column fixture carried
+       the real WTA follower, a 2 uA sample after a 20 uA frame still had not settled in 250 ns at fast_hot, so
+       the reset grew to three cycles and the sample to 500 ns, as the plan allowed.
      - ``column`` bench; ``accuracy`` steps from 20 uA and from dark to 2 uA
    * - R12
      - The mismatch budget gave about 8% odds of failing 38 of 40 and named no devices.

@@ -115,7 +115,7 @@ def core_parameters(run_dir):
         table[vector] = [-value for value in measure.column(table, vector)]
 
     params = {}
-    reads = [0.85e-6, 1.35e-6, 1.85e-6, 2.35e-6]
+    reads = [1.1e-6, 1.6e-6, 2.1e-6, 2.6e-6]
     levels_a = [20.0, 14.0, 8.0, 2.0]          # winners of set a: columns 3 2 1 0
     levels_b = [20.0, 14.0, 8.0, 2.0]          # winners of set b: columns 0 1 2 3
     points = {column: [] for column in range(4)}
@@ -130,29 +130,29 @@ def core_parameters(run_dir):
     # droop of the last 2 uA winner over 1.5 us, both sets
     drift = []
     for vector in ["i(via)", "i(vib)"]:
-        drift.append((current_ua(vector, 3.85e-6) - current_ua(vector, 2.35e-6)) / 1.5)
+        drift.append((current_ua(vector, 4.1e-6) - current_ua(vector, 2.6e-6)) / 1.5)
     params["droop_ua_per_us"] = max(drift, key=abs)
 
     # floor cell, every column excluded
-    floors = [current_ua(vector, 4.35e-6) for vector in ["i(via)", "i(vib)"]]
+    floors = [current_ua(vector, 4.6e-6) for vector in ["i(via)", "i(vib)"]]
     params["floor_ua"] = sum(floors) / len(floors)
 
     # re-resolution after each exclusion of set a
     taus = []
-    for edge, settled in [(0.975e-6, 1.35e-6), (1.475e-6, 1.85e-6), (1.975e-6, 2.35e-6)]:
+    for edge, settled in [(1.225e-6, 1.6e-6), (1.725e-6, 2.1e-6), (2.225e-6, 2.6e-6)]:
         taus.append(measure.settling_tau(time, measure.column(table, "i(via)"), edge, settled))
     params["tau_wta_ns"] = max(taus) * 1e9
 
     # sampling: the 2 uA column line of each set from the start of smp
     taus = []
-    for vector, settled in [("v(cola0)", 0.35e-6), ("v(colb3)", 0.35e-6)]:
+    for vector, settled in [("v(cola0)", 0.6e-6), ("v(colb3)", 0.6e-6)]:
         taus.append(measure.settling_tau(time, measure.column(table, vector), 0.1e-6, settled))
     params["tau_sample_ns"] = max(taus) * 1e9
 
     # tail split: 10.1 against 10.0 uA, then the lone 10 uA winner
-    near = current_ua("i(vsc1)", 0.85e-6)
-    lead = current_ua("i(vsc0)", 0.85e-6)
-    full = current_ua("i(vsc1)", 1.35e-6)
+    near = current_ua("i(vsc1)", 1.1e-6)
+    lead = current_ua("i(vsc0)", 1.1e-6)
+    full = current_ua("i(vsc1)", 1.6e-6)
     if not 0 < near < lead:
         raise MeasureError("near-tie follower currents out of order")
     params["band_frac"] = (0.1 / math.log(lead / near)) / 10.0

@@ -1,8 +1,8 @@
 error_sweep: ranked outputs over 2 to 20 uA in 0.5 uA steps
 
-* Ten frames with h = 4, each starting at the clock rise t_n = 1 us + 3 us n;
-* photocurrents change 0.4 us before a frame and outputs are read 2.8 us into
-* it. Each level from 2 to 20 uA appears once; three frames hold a dark column.
+* Ten frames with h = 4, each starting at the clock rise t_n = 1 us + 3 us n
+* and lasting 2.75 us; photocurrents change 0.4 us before a frame, after the
+* last capture of the frame before, and outputs are read 2.8 us into it. Each level from 2 to 20 uA appears once; three frames hold a dark column.
 *   frame  columns (uA)
 *   0      2    7    12   17
 *   1      7.5  12.5 17.5 2.5

@@ -39,10 +39,12 @@ module ermine_seq (
   assign reset_n = reset_sync[1];
 
   // FRAME COUNTER
-  // Cycle 0 holds r0 and r1, cycle 1 holds r2 and r3, and rank k takes cycles
-  // 2 + 2k (h0, h1) and 3 + 2k (h2, h3). vt1 is taken two cycles after r1en,
-  // because the relative compare needs about 350 ns at slow_cold to settle once
-  // the rank-1 copy joins it; with h = 2 two spare cycles follow rank 1.
+  // Cycles 0 to 2 hold r0 to r5, and rank k takes cycles 3 + 2k (h0, h1) and
+  // 4 + 2k (h2, h3). The sample spans r0 to r3, since a 2 uA column taken
+  // after a 20 uA frame does not settle in 250 ns at fast_hot. vt1 is taken
+  // two cycles after r1en, because the relative compare needs about 350 ns at
+  // slow_cold to settle once the rank-1 copy joins it; with h = 2 two spare
+  // cycles follow rank 1.
   logic       busy;
   logic [3:0] cycle;
   logic [1:0] ranks;
@@ -53,7 +55,7 @@ module ermine_seq (
   logic [3:0] next_cycle;
   logic [1:0] next_ranks;
 
-  assign last_cycle = (ranks == 2'd1) ? 4'd7 : {1'b0, ranks, 1'b1} + 4'd2;
+  assign last_cycle = (ranks == 2'd1) ? 4'd8 : {1'b0, ranks, 1'b0} + 4'd4;
   assign accept     = !busy && start;
   assign frame_end  = busy && cycle == last_cycle;
 
@@ -85,15 +87,20 @@ module ermine_seq (
     end
 
   // RANK OF EACH CYCLE
+  // step counts the cycles of the ranks; its low bit marks h2 and h3.
+  logic [3:0] step;
+  logic [3:0] next_step;
   logic [2:0] rank;
   logic       rank_cycle;
   logic [2:0] next_rank;
   logic       next_rank_cycle;
 
-  assign rank            = 3'((cycle - 4'd2) >> 1);
-  assign rank_cycle      = busy && cycle >= 4'd2 && rank <= {1'b0, ranks};
-  assign next_rank       = 3'((next_cycle - 4'd2) >> 1);
-  assign next_rank_cycle = next_busy && next_cycle >= 4'd2 && next_rank <= {1'b0, next_ranks};
+  assign step            = cycle - 4'd3;
+  assign next_step       = next_cycle - 4'd3;
+  assign rank            = 3'(step >> 1);
+  assign rank_cycle      = busy && cycle >= 4'd3 && rank <= {1'b0, ranks};
+  assign next_rank       = 3'(next_step >> 1);
+  assign next_rank_cycle = next_busy && next_cycle >= 4'd3 && next_rank <= {1'b0, next_ranks};
 
   // PHASES
   // Each phase is a rising-edge flop that opens it and a falling-edge flop
@@ -117,12 +124,12 @@ module ermine_seq (
       ckn_open  <= 1'b0;
       ck_open   <= 4'b0000;
     end else begin
-      smp       <= next_busy && next_cycle == 4'd0;
-      smpd_open <= next_busy && next_cycle <= 4'd1;
-      ckp_open  <= next_rank_cycle && !next_cycle[0];
-      ckn_open  <= next_rank_cycle && next_cycle[0];
+      smp       <= next_busy && next_cycle <= 4'd1;
+      smpd_open <= next_busy && next_cycle <= 4'd2;
+      ckp_open  <= next_rank_cycle && !next_step[0];
+      ckn_open  <= next_rank_cycle && next_step[0];
       for (int k = 0; k < 4; k++)
-        ck_open[k] <= next_rank_cycle && !next_cycle[0] && next_rank == 3'(k);
+        ck_open[k] <= next_rank_cycle && !next_step[0] && next_rank == 3'(k);
     end
 
   always_ff @(negedge clk or negedge reset_n)
@@ -131,7 +138,7 @@ module ermine_seq (
       ckp_shut  <= 1'b0;
       ckn_shut  <= 1'b0;
     end else begin
-      smpd_shut <= smpd_open && cycle == 4'd1;
+      smpd_shut <= smpd_open && cycle == 4'd2;
       ckp_shut  <= ckp_open;
       ckn_shut  <= ckn_open;
     end
@@ -162,7 +169,7 @@ module ermine_seq (
   assign pick_code  = {pick[3] | pick[2], pick[3] | pick[1]};
 
   assign decision    = pick != 4'b0000;
-  assign decide_edge = rank_cycle && !cycle[0];
+  assign decide_edge = rank_cycle && !step[0];
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -188,8 +195,8 @@ module ermine_seq (
     end
 
   // EXCLUSIONS
-  // The chosen column is excluded at the fall of ckn. The state clears in the
-  // middle of r0, and smp masks it from the rise of r0 so the columns are
+  // The chosen column is excluded at the fall of ckn. The state clears at the
+  // end of r0, and smp masks it from the rise of r0 so the columns are
   // released as sampling starts.
   always_ff @(negedge clk or negedge reset_n)
     if (!reset_n)      excluded <= 4'b0000;
@@ -212,9 +219,9 @@ module ermine_seq (
         rel_valid <= 1'b0;
         done      <= 1'b0;
       end
-      if (busy && cycle == 4'd3) abs_reject <= vt0;
-      if (busy && cycle == 4'd5) r1en <= valid[1];
-      if (busy && cycle == 4'd7 && ranks != 2'd0) begin
+      if (busy && cycle == 4'd4) abs_reject <= vt0;
+      if (busy && cycle == 4'd6) r1en <= valid[1];
+      if (busy && cycle == 4'd8 && ranks != 2'd0) begin
         rel_reject <= vt1;
         rel_valid  <= 1'b1;
       end

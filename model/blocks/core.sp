@@ -1,12 +1,12 @@
 model block run: column memories and WTA, three column sets
 
 * Three sets of columns, each with its own core, decide and output-mirror
-* load. The memories sample from 0.1 to 0.35 us and the input opens at
-* 0.475 us; winners are excluded at 0.975, 1.475, 1.975 and 3.975 us, as the
+* load. The memories sample from 0.1 to 0.6 us and the input opens at
+* 0.725 us; winners are excluded at 1.225, 1.725, 2.225 and 4.225 us, as the
 * sequencer does at the fall of ckn.
 *   set a: 2 8 14 20 uA, excluded 3 2 1 0
 *   set b: 20 14 8 2 uA, excluded 0 1 2 3
-*   set c: 10.1 10.0 5 2 uA, column 0 excluded at 0.975 us
+*   set c: 10.1 10.0 5 2 uA, column 0 excluded at 1.225 us
 * The winner current is read through vi*, each follower current through vs*.
 
 vdd vdd 0 {vdd}
@@ -14,17 +14,17 @@ iref 0 ibias 5u
 xbias ibias vbn vcn vcp vcas vof vdd 0 bias
 
 * PHASES
-vsmp smp_in 0 pwl(0 0 100n 0 101n {vdd} 350n {vdd} 351n 0)
-vsmpd smpd_in 0 pwl(0 0 100n 0 101n {vdd} 475n {vdd} 476n 0)
+vsmp smp_in 0 pwl(0 0 100n 0 101n {vdd} 600n {vdd} 601n 0)
+vsmpd smpd_in 0 pwl(0 0 100n 0 101n {vdd} 725n {vdd} 726n 0)
 xbsmp smp_in 0 0 vdd vdd smp sky130_fd_sc_hd__buf_2
 xbsmpd smpd_in 0 0 vdd vdd smpd sky130_fd_sc_hd__buf_2
 xrow vdd 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2
 
 * EXCLUSIONS
-vx1 x1_in 0 pwl(0 0 0.975u 0 0.976u {vdd})
-vx2 x2_in 0 pwl(0 0 1.475u 0 1.476u {vdd})
-vx3 x3_in 0 pwl(0 0 1.975u 0 1.976u {vdd})
-vx4 x4_in 0 pwl(0 0 3.975u 0 3.976u {vdd})
+vx1 x1_in 0 pwl(0 0 1.225u 0 1.226u {vdd})
+vx2 x2_in 0 pwl(0 0 1.725u 0 1.726u {vdd})
+vx3 x3_in 0 pwl(0 0 2.225u 0 2.226u {vdd})
+vx4 x4_in 0 pwl(0 0 4.225u 0 4.226u {vdd})
 xbx1 x1_in 0 0 vdd vdd x1 sky130_fd_sc_hd__buf_2
 xbx2 x2_in 0 0 vdd vdd x2 sky130_fd_sc_hd__buf_2
 xbx3 x3_in 0 0 vdd vdd x3 sky130_fd_sc_hd__buf_2
@@ -112,7 +112,7 @@ xlcr1 rc1 half 0 readout
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 4.4u
+tran 2n 4.65u
 wrdata core.txt i(via) i(vib) i(vic) i(vsc0) i(vsc1) i(vsc2) i(vsc3) v(cola0) v(cola3) v(colb0) v(colb3)
 .endc
 .end

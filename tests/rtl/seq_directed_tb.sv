@@ -132,20 +132,20 @@ module seq_directed_tb;
   // EXPECTED PHASES
   // Half-cycle j counts from the rise of r0.
   function automatic int frame_cycles(input int ranks);
-    return (ranks == 2) ? 8 : 2 + 2 * ranks;
+    return (ranks == 2) ? 9 : 3 + 2 * ranks;
   endfunction
 
   function automatic logic [7:0] expected_phases(input int j, input int ranks);
     int  c = j / 2;
     bit  high = (j % 2) == 0;
     logic [7:0] p = 8'h00;
-    p[7] = c == 0;
-    p[6] = c == 0 || (c == 1 && high);
-    if (c >= 2 && c % 2 == 0 && (c - 2) / 2 < ranks) begin
-      p[3:0] = 4'(1 << ((c - 2) / 2));
+    p[7] = c <= 1;
+    p[6] = c <= 1 || (c == 2 && high);
+    if (c >= 3 && c % 2 == 1 && (c - 3) / 2 < ranks) begin
+      p[3:0] = 4'(1 << ((c - 3) / 2));
       p[5] = high;
     end
-    if (high && c >= 3 && c % 2 == 1 && (c - 3) / 2 < ranks) p[4] = 1'b1;
+    if (high && c >= 4 && c % 2 == 0 && (c - 4) / 2 < ranks) p[4] = 1'b1;
     return p;
   endfunction
 
@@ -211,24 +211,24 @@ module seq_directed_tb;
                           expected_phases(j, ranks)));
           ref_ex = 4'b0000;
           for (int k = 0; k < ranks; k++)
-            if (j >= 2 * (3 + 2 * k) + 1) ref_ex |= pick[k];
+            if (j >= 2 * (4 + 2 * k) + 1) ref_ex |= pick[k];
           check(ex == ref_ex, $sformatf("h=%0d half-cycle %0d ex %b expected %b", ranks, j, ex, ref_ex));
           check(!done, "done low inside the frame");
         end
       end
       begin
         vt0 = !abs_in;
-        wait_until(t0 + 4 * CYCLE - 30);
+        wait_until(t0 + 5 * CYCLE - 30);
         vt0 = abs_in;
         #60 vt0 = !abs_in;
       end
       begin
         vt1 = !rel_in;
         if (ranks >= 2) begin
-          wait_until(t0 + 6 * CYCLE - 20);
+          wait_until(t0 + 7 * CYCLE - 20);
           check(!r1en, "r1en low before the end of rank 1");
           #40 check(r1en == ref_valid[1], "r1en follows the rank-1 capture at the end of rank 1");
-          wait_until(t0 + 8 * CYCLE - 30);
+          wait_until(t0 + 9 * CYCLE - 30);
           vt1 = rel_in;
           #60 vt1 = !rel_in;
         end

@@ -50,11 +50,11 @@ Every row of the specification and the project's own rows, at every corner, are 
 
 ## Simulation settings
 
-Every deck runs with gear integration at reltol 1e-4. Three decks set 1e-3 for speed, after their figures were compared at both settings: `rank_op` (margin 5.8441 and 5.8438 uA, re-resolution 12 and 12 ns, slow_cold, nominal devices), `power` (1.88343 and 1.88349 mW at tt) and `flags` (the same seven flag pairs at slow_cold on the extracted core). These comparisons were made before the last layout changes and were not repeated. The decks that read small current errors stay at 1e-4, because at 1e-3 the `column` error at fast_hot read 0.111 uA against 0.132 uA at 1e-4 and 0.134 uA at 1e-5, and `tie_spacing` moved by a step of its search.
+Every deck runs with gear integration at reltol 1e-4. Three decks set 1e-3 for speed, after their figures were compared at both settings: `rank_op` (margin 5.8441 and 5.8438 uA, re-resolution 12 and 12 ns, slow_cold, nominal devices), `power` (1.88343 and 1.88349 mW at tt) and `flags` (the same seven flag pairs at slow_cold on the extracted core). These comparisons were made on an earlier design (the two-cycle reset, the 150 uA rejection tails and an earlier layout) and were not repeated. The decks that read small current errors stay at 1e-4, because at 1e-3 the `column` error at fast_hot read 0.111 uA against 0.132 uA at 1e-4 and 0.134 uA at 1e-5, and `tie_spacing` moved by a step of its search.
 
 ## Phases
 
-The sequencer runs on both edges of a 4 MHz clock, so each phase is one 125 ns half-cycle. A frame is a reset of two cycles (r0 and r1 sample, r2 holds the gate with the input on, r3 turns the input off and the output on) followed by two cycles a rank. In rank k, `ck[k]` tracks the winner through h0 and h1 and holds as `ckn` rises in h2. The decisions are registered at that edge, one column is chosen (the lowest-numbered above the high threshold, else the lowest above the low one), and its `ex` rises at the fall of `ckn`. `vt0` is taken at the end of rank 0. `r1en` rises at the end of rank 1 if rank 1 captured a winner, and `vt1` is taken two cycles later, so a frame with h = 2 takes eight cycles.
+The sequencer runs on both edges of a 4 MHz clock, so each phase is one 125 ns half-cycle. A frame is a reset of three cycles (r0 to r3 sample, r4 holds the gate with the input on, r5 turns the input off and the output on) followed by two cycles a rank, so rank k takes cycles 3 + 2k and 4 + 2k and a frame with h = 4 lasts 2.75 us. The sample is 500 ns long because a 2 uA column sampled after a 20 uA frame does not settle in 250 ns at fast_hot. In rank k, `ck[k]` tracks the winner through h0 and h1 and holds as `ckn` rises in h2. The decisions are registered at that edge, one column is chosen (the lowest-numbered above the high threshold, else the lowest above the low one), and its `ex` rises at the fall of `ckn`. `vt0` is taken at the end of rank 0. `r1en` rises at the end of rank 1 if rank 1 captured a winner, and `vt1` is taken two cycles later, so a frame with h = 2 takes nine cycles.
 
 ## Use
 

@@ -31,9 +31,11 @@ Attempts, each on the `column` deck at fast_hot (schematic):
 - The selected photodiode shrunk to 1 um2, and the unselected select devices shrunk to one: no change (0.133 uA). Dark current and line leakage are ruled out.
 - Cascode at W 80, L 2: 0.080 uA at 20 uA, but 0.226 uA at 2 uA and droop 0.052 uA, so the row is missed by more.
 
-The cell is unchanged and the row stands in `signoff/pending`. The channel's `output_accuracy` is met with margin (0.161 uA at fast_hot before this change).
+After these three attempts the cell was left unchanged and the row stood in `signoff/pending`. The channel's `output_accuracy` is met with margin (0.161 uA at fast_hot before this change).
 
 A fourth attempt searched the cascode's W and L with its bias replica `xcpc` scaled to the same current density and the replica resistor `xrcp` from l=70 to 94 (`signoff sim` of `column`, schematic). No geometry met the row: the best read 0.1236 uA (W 30, L 1, `xrcp` l=82) and 0.124 uA (W 24, L 1, `xrcp` l=88) at fast_hot. Two errors trade against each other there. At 20 uA the memory has only 0.37 V across it against a saturation voltage of 0.34 V, so the 13 mV drain step costs 0.12 uA, and a longer cascode or a larger `xrcp` helps. At 2 uA after a 20 uA frame the sample has not settled when `smp` falls: the memory still carries 2.07 uA at the end of the 250 ns sample, and a larger cascode slows it further. With the sample stretched to 500 ns in a copy of the deck, the 2 uA error fell to 0.072 to 0.078 uA.
+
+The fix is the plan's own remedy for a sample that cannot settle in r0 and r1. The reset is now three cycles, `smp` is high for 500 ns and a frame with h = 4 takes 2.75 us, still at the 4 MHz clock. With the replica resistor `xrcp` at l=88 (0.44 V across the memory) the `column` error reads 0.013, 0.072 and 0.094 uA at tt, slow_cold and fast_hot (schematic), against 0.129 uA at fast_hot with l=78. A longer `xrcp` helps fast_hot further (0.089 uA at l=90) but leaves the cascode less source-drain voltage at slow_cold (0.29 V), so l=88 was kept.
 
 ## Output mirror error at fast_hot
 
