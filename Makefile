@@ -33,9 +33,17 @@ measure-test:
 	sh tests/measure/run.sh
 
 # SIGN-OFF ON EVERY CONFIGURATION
+# The configurations run side by side, each into its own log, which is printed
+# once all have finished.
 signoff: build
-	@status=0; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || status=1; \
+	@mkdir -p build/logs; status=0; pids=; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & pids="$$pids $$!"; \
+	done; wait $$pids; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
 	done; exit $$status
 
 pending:

@@ -31,6 +31,10 @@ vh0 h0_in 0 pwl(0 {vdd} 12.5u {vdd} 12.502u 0)
 
 .include fixtures/testbed.sp
 
+* Judged on outcomes that read the same at reltol 1e-3 as at 1e-4 (README,
+* Simulation settings).
+.options reltol=1e-3
+
 .control
 set num_threads=1
 * measurements of benches/measure, called by name

@@ -35,6 +35,10 @@ vh0 h0_in 0 {vdd}
 
 .include fixtures/testbed.sp
 
+* Judged on outcomes that read the same at reltol 1e-3 as at 1e-4 (README,
+* Simulation settings).
+.options reltol=1e-3
+
 .control
 set num_threads=1
 * measurements of benches/measure, called by name

@@ -15,8 +15,8 @@ from measure import MeasureError  # noqa: E402
 
 ROOT = os.getcwd()
 MODEL = os.path.join(ROOT, "model")
-FRAME_DECKS = ["accuracy", "channel"]
-BLOCK_DECKS = ["core", "outmirror", "decide", "reject"]
+FRAME_DECKS = ["accuracy"]
+BLOCK_DECKS = ["core_a", "core_b", "core_c", "outmirror", "decide", "reject"]
 HALF_PERIOD_S = 125e-9
 
 
@@ -104,15 +104,21 @@ def run_deck(deck, run_dir, name):
 # PARAMETERS FROM THE BLOCK RUNS
 
 def core_parameters(run_dir):
-    table = measure.read_table(os.path.join(run_dir, "core.txt"))
-    time = measure.column(table, "time")
+    tables = {}
+    for name in "abc":
+        tables[name] = measure.read_table(os.path.join(run_dir, f"core_{name}.txt"))
 
-    def current_ua(vector, at):
-        return measure.value_at(time, measure.column(table, vector), at) * 1e6
+    def current_ua(name, vector, at):
+        table = tables[name]
+        return measure.value_at(measure.column(table, "time"), measure.column(table, vector), at) * 1e6
+
+    def waveform(name, vector):
+        return measure.column(tables[name], "time"), measure.column(tables[name], vector)
 
     # vi* read the current that iwout sinks as negative
-    for vector in ["i(via)", "i(vib)", "i(vic)"]:
-        table[vector] = [-value for value in measure.column(table, vector)]
+    for name in "abc":
+        vector = f"i(vi{name})"
+        tables[name][vector] = [-value for value in measure.column(tables[name], vector)]
 
     params = {}
     reads = [1.1e-6, 1.6e-6, 2.1e-6, 2.6e-6]
@@ -120,8 +126,8 @@ def core_parameters(run_dir):
     levels_b = [20.0, 14.0, 8.0, 2.0]          # winners of set b: columns 0 1 2 3
     points = {column: [] for column in range(4)}
     for step, at in enumerate(reads):
-        points[3 - step].append((levels_a[step], current_ua("i(via)", at)))
-        points[step].append((levels_b[step], current_ua("i(vib)", at)))
+        points[3 - step].append((levels_a[step], current_ua("a", "i(via)", at)))
+        points[step].append((levels_b[step], current_ua("b", "i(vib)", at)))
     for column in range(4):
         gain, offset = measure.line_through(*points[column])
         params[f"mem_gain{column}"] = gain
@@ -129,30 +135,31 @@ def core_parameters(run_dir):
 
     # droop of the last 2 uA winner over 1.5 us, both sets
     drift = []
-    for vector in ["i(via)", "i(vib)"]:
-        drift.append((current_ua(vector, 4.1e-6) - current_ua(vector, 2.6e-6)) / 1.5)
+    for name in "ab":
+        vector = f"i(vi{name})"
+        drift.append((current_ua(name, vector, 4.1e-6) - current_ua(name, vector, 2.6e-6)) / 1.5)
     params["droop_ua_per_us"] = max(drift, key=abs)
 
     # floor cell, every column excluded
-    floors = [current_ua(vector, 4.6e-6) for vector in ["i(via)", "i(vib)"]]
+    floors = [current_ua(name, f"i(vi{name})", 4.6e-6) for name in "ab"]
     params["floor_ua"] = sum(floors) / len(floors)
 
     # re-resolution after each exclusion of set a
     taus = []
     for edge, settled in [(1.225e-6, 1.6e-6), (1.725e-6, 2.1e-6), (2.225e-6, 2.6e-6)]:
-        taus.append(measure.settling_tau(time, measure.column(table, "i(via)"), edge, settled))
+        taus.append(measure.settling_tau(*waveform("a", "i(via)"), edge, settled))
     params["tau_wta_ns"] = max(taus) * 1e9
 
     # sampling: the 2 uA column line of each set from the start of smp
     taus = []
-    for vector, settled in [("v(cola0)", 0.6e-6), ("v(colb3)", 0.6e-6)]:
-        taus.append(measure.settling_tau(time, measure.column(table, vector), 0.1e-6, settled))
+    for name, vector in [("a", "v(cola0)"), ("b", "v(colb3)")]:
+        taus.append(measure.settling_tau(*waveform(name, vector), 0.1e-6, 0.6e-6))
     params["tau_sample_ns"] = max(taus) * 1e9
 
     # tail split: 10.1 against 10.0 uA, then the lone 10 uA winner
-    near = current_ua("i(vsc1)", 1.1e-6)
-    lead = current_ua("i(vsc0)", 1.1e-6)
-    full = current_ua("i(vsc1)", 1.6e-6)
+    near = current_ua("c", "i(vsc1)", 1.1e-6)
+    lead = current_ua("c", "i(vsc0)", 1.1e-6)
+    full = current_ua("c", "i(vsc1)", 1.6e-6)
     if not 0 < near < lead:
         raise MeasureError("near-tie follower currents out of order")
     params["band_frac"] = (0.1 / math.log(lead / near)) / 10.0

@@ -38,7 +38,7 @@ Every row of the specification and the project's own rows, at every corner, are 
 
 ## Model and logic
 
-`model/ermine_channel.sv` is a real-number SystemVerilog model of the channel with the same pins as the transistor channel. It reads its parameters from a text file: per-column memory gain and offset, sampling time constant and droop, the floor current, the WTA's tail split (a soft maximum whose band sets the near-tie spacing), the two decision thresholds, per-rank output gain and offset, the output time constant and the two flag thresholds. The `model` bench (`model/model_bench.py`) makes those parameters at the signoff corner from four block runs (`model/blocks/`) on the netlists that signoff gives it, with `rank_core` extracted. It then runs the `accuracy` and `channel` frames on the model and on the transistor channel and prints the largest difference of the ranked outputs (`agreement_ua`). The `model_sweep` bench runs the same block runs and prints the model's own worst output error over 2 to 20 uA in 0.5 uA steps (`model_error_ua`). `model/params_tt.txt` is a copy of one typical parameter set, for chip simulations and the logic bench.
+`model/ermine_channel.sv` is a real-number SystemVerilog model of the channel with the same pins as the transistor channel. It reads its parameters from a text file: per-column memory gain and offset, sampling time constant and droop, the floor current, the WTA's tail split (a soft maximum whose band sets the near-tie spacing), the two decision thresholds, per-rank output gain and offset, the output time constant and the two flag thresholds. The `model` bench (`model/model_bench.py`) makes those parameters at the signoff corner from six block runs (`model/blocks/`) on the netlists that signoff gives it, with `rank_core` extracted. It then runs the `accuracy` frames on the model and on the transistor channel and prints the largest difference of the ranked outputs (`agreement_ua`). The `model_sweep` bench runs the same block runs and prints the model's own worst output error over 2 to 20 uA in 0.5 uA steps (`model_error_ua`). `model/params_tt.txt` is a copy of one typical parameter set, for chip simulations and the logic bench.
 
 `benches/seq_bench.sv` is a self-checking bench around `ermine_seq` and the model in Icarus. It checks codes, `valid` bits, flags, `done` and the phases for h = 1 to 4 with every order of four currents, the choice rules, exact and near ties decided either way by forcing the tied columns' decisions, dark ranks and a reset in mid-frame, and counts unknown outputs after reset. `flow/run.sh` takes `ermine_seq` through the stock OpenROAD flow of `$FLOW_HOME` on sky130hd at the slow and fast corners with a 5% derate, and prints the worst slack and the routing and antenna violations.
 
@@ -50,7 +50,7 @@ Every row of the specification and the project's own rows, at every corner, are 
 
 ## Simulation settings
 
-Every deck runs with gear integration at reltol 1e-4. Three decks set 1e-3 for speed, after their figures were compared at both settings: `rank_op` (margin 5.8441 and 5.8438 uA, re-resolution 12 and 12 ns, slow_cold, nominal devices), `power` (1.88343 and 1.88349 mW at tt) and `flags` (the same seven flag pairs at slow_cold on the extracted core). These comparisons were made on an earlier design (the two-cycle reset, the 150 uA rejection tails and an earlier layout) and were not repeated. The decks that read small current errors stay at 1e-4, because at 1e-3 the `column` error at fast_hot read 0.111 uA against 0.132 uA at 1e-4 and 0.134 uA at 1e-5, and `tie_spacing` moved by a step of its search.
+Every deck runs with gear integration at reltol 1e-4. Five decks that are judged on digital outcomes set 1e-3 for speed, after their outcomes were compared at both settings. `tie` and `channel` gave the same codes, `valid` bits and verdicts in every frame at tt, slow_cold and fast_hot, and for `channel` also at 1.5 V (commit 393cbd1, `rank_core` extracted). `rank_op` (margin 5.8441 and 5.8438 uA, re-resolution 12 and 12 ns, slow_cold, nominal devices), `power` (1.88343 and 1.88349 mW at tt) and `flags` (the same seven flag pairs at slow_cold on the extracted core) were compared on an earlier design, with the two-cycle reset, the 150 uA rejection tails and an earlier layout, and were not compared again. The decks that read small current errors stay at 1e-4, because at 1e-3 the `column` error at fast_hot read 0.111 uA against 0.132 uA at 1e-4 and 0.134 uA at 1e-5, and `tie_spacing` moved by a step of its search.
 
 ## Phases
 

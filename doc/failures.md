@@ -57,3 +57,7 @@ Attempts, each with `signoff sim` of `tie_spacing` on the extracted core:
 ## Late re-resolution at slow_cold on the extracted core
 
 Once the WTA inputs carried their drawn wiring (0.15 pF each, on top of 0.29 pF of MIM), a 2 uA runner-up at slow_cold had not finished winning when its output was held. `accuracy` read the 2 uA outputs up to 0.23 uA low there (1.77 to 1.89 uA), and the relative flag of a lone 2.5 uA peak (frame 6 of `flags`) was raised, a miss of the `flags` row at slow_cold. The winner-node capacitors were sized for 0.3 pF a node with 10 fF of estimated wiring. They are now 9 um a side, so that a node holds about 0.32 pF with its wiring, and the loop benches carry the extracted loads (`wta_loop` 53.6 deg at fast_hot, 51.2 deg at ff, 1.98 V, -40 C, schematic with those loads). On the extracted core `flags` is met at every corner and `accuracy` reads 0.130 uA at slow_cold, with its 2 uA outputs at 1.99 to 2.02 uA (`signoff run signoff/ermine.toml`).
+
+## Model parameters read low from a shared bias
+
+The first `model` bench ran its three column sets (ascending, descending and a near tie) as three cores in one deck, all fed from one `bias`. The memory gains it read were 0.990 against about 0.997 in the channel, so the model read its ranked outputs about 0.1 uA low, and `agreement_ua` was 0.1145 uA at tt (commit 393cbd1). Three cores load the bias's cascode levels three times as much as the channel's one. Each set now runs in a deck of its own with its own `bias`, as in the channel. The gains read 0.997 and `agreement_ua` is 0.0107 uA at tt (`signoff sim signoff/ermine.toml model --corner tt`).
