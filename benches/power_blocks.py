@@ -11,8 +11,12 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import model_bench  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
+# The power frame runs from 1 us to 3.75 us; by 3.6 us every rank has held its
+# copy. The frame average includes the first samples of copies that start from
+# their power-up gate level, so the current at 3.6 us is printed beside it.
 FRAME_START = 1e-6
-FRAME_END = 3.5e-6
+FRAME_END = 3.75e-6
+HELD = 3.6e-6
 
 
 def cell_ports(cell):
@@ -59,11 +63,13 @@ def average(time, values, start, stop):
         raise MeasureError("run does not cover the averaging window")
     total = 0.0
     for index in range(1, len(time)):
-        left, right = max(time[index - 1], start), min(time[index], stop)
-        if right <= left:
+        t0, t1 = time[index - 1], time[index]
+        if t1 <= start or t0 >= stop or t1 == t0:
             continue
-        a = model_bench.measure.value_at(time, values, left)
-        b = model_bench.measure.value_at(time, values, right)
+        v0, v1 = values[index - 1], values[index]
+        left, right = max(t0, start), min(t1, stop)
+        a = v0 + (v1 - v0) * (left - t0) / (t1 - t0)
+        b = v0 + (v1 - v0) * (right - t0) / (t1 - t0)
         total += 0.5 * (a + b) * (right - left)
     return total / (stop - start)
 
@@ -92,15 +98,23 @@ def main():
 
     table = model_bench.measure.read_table(os.path.join(run_dir, "power_blocks.txt"))
     time = model_bench.measure.column(table, "time")
-    total = -average(time, model_bench.measure.column(table, "vdd#branch"), FRAME_START, FRAME_END) * 1e6
+    supply = model_bench.measure.column(table, "vdd#branch")
+    total = -average(time, supply, FRAME_START, FRAME_END) * 1e6
+    total_held = -model_bench.measure.value_at(time, supply, HELD) * 1e6
     metered_sum = 0.0
+    metered_held = 0.0
     for instance, cell in blocks:
-        current = average(time, model_bench.measure.column(table, f"v.xch.vm{instance}#branch"),
-                          FRAME_START, FRAME_END) * 1e6
+        values = model_bench.measure.column(table, f"v.xch.vm{instance}#branch")
+        current = average(time, values, FRAME_START, FRAME_END) * 1e6
+        held = model_bench.measure.value_at(time, values, HELD) * 1e6
         metered_sum += current
+        metered_held += held
         print(f"{cell}_ua = {current:.2f}")
+        print(f"{cell}_held_ua = {held:.2f}")
     print(f"outside_channel_ua = {total - metered_sum:.2f}")
+    print(f"outside_channel_held_ua = {total_held - metered_held:.2f}")
     print(f"supply_ua = {total:.2f}")
+    print(f"supply_held_ua = {total_held:.2f}")
     return 0
 
 
