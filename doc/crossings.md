@@ -1,6 +1,6 @@
 # Crossed corners
 
-CI judges every row at tt, slow_cold and fast_hot. The specification's ranges also allow corners where process, supply, temperature and passives do not move together, so we ran each block's shortest bench, `flags` and `accuracy` once at five crossed corners, outside CI. No cell or bench was changed for these runs. Every figure is from the schematics of the cells, with no extracted parasitics, except the two `accuracy` figures listed under "Extracted core".
+CI judges every row at tt, slow_cold and fast_hot. The specification's ranges also allow corners where process, supply, temperature and passives do not move together, so we ran each block's shortest bench, `flags` and `accuracy` once at five crossed corners, outside CI. No cell or bench was changed for these runs. Every figure is from the schematics of the cells, with no extracted parasitics, except the two `accuracy` figures listed under "Extracted core". All of them were run before the three-cycle reset, the cut of the rejection tails to 10 bias units and the present layout, and have not been repeated on the present design.
 
 ## Corners
 
