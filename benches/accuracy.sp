@@ -31,7 +31,7 @@ vh0 h0_in 0 {vdd}
 .control
 set num_threads=1
 * measurements of benches/measure, called by name
-set sourcepath = ( $ROOT/benches/measure )
+setcs sourcepath = ( $ROOT/benches/measure )
 save i(vr0) i(vr1) i(vr2) i(vr3)
 tran 5n 15.9u
 

@@ -38,7 +38,7 @@ vh0 h0_in 0 pwl(0 {vdd} 12.5u {vdd} 12.502u 0)
 .control
 set num_threads=1
 * measurements of benches/measure, called by name
-set sourcepath = ( $ROOT/benches/measure )
+setcs sourcepath = ( $ROOT/benches/measure )
 save vdd clk done code0_1 code0_0 code1_1 code1_0 code2_1 code2_0 code3_1 code3_0
 + valid0 valid1 valid2 valid3 dhi0 dhi1 i(vr0) i(vr1) i(vr2) i(vr3)
 tran 5n 19.1u

@@ -50,7 +50,7 @@ cwin win 0 30f $ wire and the other followers
 .control
 set num_threads=1
 * measurements of benches/measure, called by name
-set sourcepath = ( $ROOT/benches/measure )
+setcs sourcepath = ( $ROOT/benches/measure )
 save v(col) v(out) v(vdd) v(xmem.s) v(xmem.n) v(xcol.pdlit) i(vout) i(vsel)
 tran 0.5n 19.25u
 let iout = i(vout)*1e6

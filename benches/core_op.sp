@@ -81,7 +81,7 @@ xlbr1 rb1 half 0 readout
 .control
 set num_threads=1
 * measurements of benches/measure, called by name
-set sourcepath = ( $ROOT/benches/measure )
+setcs sourcepath = ( $ROOT/benches/measure )
 save vdd dhia0 dhia1 dhia2 dhia3 dhib0 dhib1 dhib2 dhib3 xcorea.in1 xcorea.in2 xcorea.in3
 tran 1n 2.65u
 

@@ -37,7 +37,7 @@ vh0 h0_in 0 {vdd}
 .control
 set num_threads=1
 * measurements of benches/measure, called by name
-set sourcepath = ( $ROOT/benches/measure )
+setcs sourcepath = ( $ROOT/benches/measure )
 save vdd abs_reject rel_reject rel_valid done
 tran 5n 18.5u
 

@@ -38,7 +38,7 @@ xlc ir1 half vss readout
 .control
 set num_threads=1
 * measurements of benches/measure, called by name
-set sourcepath = ( $ROOT/benches/measure )
+setcs sourcepath = ( $ROOT/benches/measure )
 let worst = 0
 let levels_read = 0
 foreach level 2e-6 20e-6

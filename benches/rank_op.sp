@@ -103,7 +103,7 @@ xlbr1 rb1 half 0 readout
 .control
 set num_threads=1
 * measurements of benches/measure, called by name
-set sourcepath = ( $ROOT/benches/measure )
+setcs sourcepath = ( $ROOT/benches/measure )
 save vdd dhia0 dhia1 dhia2 dhia3 dhib0 dhib1 dhib2 dhib3
 + i(vsa0) i(vsa1) i(vsa2) i(vsa3) i(vsb0) i(vsb1) i(vsb2) i(vsb3)
 + @m.xdeca.xr.msky130_fd_pr__nfet_01v8[id] @m.xdecb.xr.msky130_fd_pr__nfet_01v8[id]

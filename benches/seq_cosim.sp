@@ -77,7 +77,7 @@ cr1en r1en 0 20f
 .control
 set num_threads=1
 * measurements of benches/measure, called by name
-set sourcepath = ( $ROOT/benches/measure )
+setcs sourcepath = ( $ROOT/benches/measure )
 save vdd clk smp smpd ckp ckn ck0 ck1 ck2 ck3 ex0 ex1 ex2 ex3 r1en
 + code0_1 code0_0 code1_1 code1_0 code2_1 code2_0 code3_1 code3_0
 + valid0 valid1 valid2 valid3 abs_reject rel_reject rel_valid done

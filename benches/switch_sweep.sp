@@ -41,7 +41,7 @@ xkp ghi 0 glev ghi sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 p
 .control
 set num_threads=1
 * measurements of benches/measure, called by name
-set sourcepath = ( $ROOT/benches/measure )
+setcs sourcepath = ( $ROOT/benches/measure )
 
 * GATE, INNER AND INPUT SWITCHES
 save @m.xmem.xgn.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.xmem.xgn.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xmem.xgn.msky130_fd_pr__nfet_01v8_lvt[gds]

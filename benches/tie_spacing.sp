@@ -68,7 +68,7 @@ xlbr1 rb1 half 0 readout
 .control
 set num_threads=1
 * measurements of benches/measure, called by name
-set sourcepath = ( $ROOT/benches/measure )
+setcs sourcepath = ( $ROOT/benches/measure )
 save vdd dhia1 dhia3 dhib1 dhib3
 
 * BISECTION

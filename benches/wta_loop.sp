@@ -104,7 +104,7 @@ xc out vcp s vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 p
 .control
 set num_threads=1
 * measurements of benches/measure, called by name
-set sourcepath = ( $ROOT/benches/measure )
+setcs sourcepath = ( $ROOT/benches/measure )
 * Verdicts start failed: a margin counts only when its crossing was found, and
 * the figures are printed only when every loop of every case was read.
 let pm_min = 180

@@ -41,6 +41,9 @@ def inline(path, dropped):
                     continue
                 lines.extend(inline(target, dropped))
             else:
+                # ngspice lowercases a model's path, so the sequencer is run
+                # from a copy in the run folder, as signoff runs it
+                line = line.replace("$ROOT/build/ermine_seq", "./ermine_seq")
                 lines.append(line.replace("$ROOT", ROOT))
     return lines
 
@@ -60,6 +63,8 @@ def compose(source, run_dir, name, also_dropped=()):
             f".include {os.environ['SIGNOFF_HEADER']}\n",
             f".include {os.environ['SIGNOFF_NETLIST']}\n"]
     deck += kit_cells("".join(fixtures + body)) + fixtures + body[1:]
+    if any("./ermine_seq" in line for line in deck):
+        shutil.copy(os.path.join(ROOT, "build", "ermine_seq"), os.path.join(run_dir, "ermine_seq"))
     path = os.path.join(run_dir, f"{name}.sp")
     with open(path, "w") as handle:
         handle.writelines(deck)
@@ -95,7 +100,7 @@ def run_deck(deck, run_dir, name):
         result = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=handle,
                                 stderr=subprocess.STDOUT, timeout=900)
     text = read_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error:|simulation\(s\) aborted|[Ff]atal", text,
+    if result.returncode != 0 or re.search(r"^\s*Error:|simulation\(s\) aborted|[Ff]atal|Unable to open", text,
                                            re.MULTILINE):
         raise MeasureError(f"{name}: ngspice failed, see {log}")
     return text

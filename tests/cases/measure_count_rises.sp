@@ -10,7 +10,7 @@ rq q 0 1k
 .control
 set num_threads=1
 * measurements of benches/measure, called by name
-set sourcepath = ( $ROOT/benches/measure )
+setcs sourcepath = ( $ROOT/benches/measure )
 tran 1n 500n
 linearize v(p) v(q)
 count_rises v(p) 0.5 rises_p

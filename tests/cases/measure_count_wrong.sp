@@ -13,7 +13,7 @@ r3 d3 0 10k
 .control
 set num_threads=1
 * measurements of benches/measure, called by name
-set sourcepath = ( $ROOT/benches/measure )
+setcs sourcepath = ( $ROOT/benches/measure )
 tran 1n 300n
 let half = 0.9
 let reads_ok = 0

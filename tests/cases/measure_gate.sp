@@ -16,7 +16,7 @@ rs s 0 1k
 .control
 set num_threads=1
 * measurements of benches/measure, called by name
-set sourcepath = ( $ROOT/benches/measure )
+setcs sourcepath = ( $ROOT/benches/measure )
 dc vs 0 1 0.005
 gate_overdrive v(nvgs) v(nvth) v(pvgs) v(pvth) overdrive
 gate_overdrive v(pvgs) v(pvth) v(nvgs) v(nvth) overdrive_swapped

@@ -33,7 +33,7 @@ c4 t4 0 1n
 .control
 set num_threads=1
 * measurements of benches/measure, called by name
-set sourcepath = ( $ROOT/benches/measure )
+setcs sourcepath = ( $ROOT/benches/measure )
 ac dec 50 1 100meg
 let loops_read = 0
 let t1 = v(t1)

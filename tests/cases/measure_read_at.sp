@@ -9,7 +9,7 @@ rload b 0 1k
 .control
 set num_threads=1
 * measurements of benches/measure, called by name
-set sourcepath = ( $ROOT/benches/measure )
+setcs sourcepath = ( $ROOT/benches/measure )
 tran 5n 3u
 
 * READS THAT SUCCEED

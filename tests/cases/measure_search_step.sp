@@ -9,7 +9,7 @@ rload a 0 1k
 .control
 set num_threads=1
 * measurements of benches/measure, called by name
-set sourcepath = ( $ROOT/benches/measure )
+setcs sourcepath = ( $ROOT/benches/measure )
 
 foreach threshold 0.0731 0.3
   let low = 0

@@ -11,7 +11,7 @@ rflat flat 0 1k
 .control
 set num_threads=1
 * measurements of benches/measure, called by name
-set sourcepath = ( $ROOT/benches/measure )
+setcs sourcepath = ( $ROOT/benches/measure )
 tran 1n 400n
 linearize v(a) v(flat)
 settling v(a) 100n 300n 0.01 over_fine settle_fine

@@ -7,7 +7,7 @@ rload p 0 1k
 .control
 set num_threads=1
 * measurements of benches/measure, called by name
-set sourcepath = ( $ROOT/benches/measure )
+setcs sourcepath = ( $ROOT/benches/measure )
 tran 1n 1u
 linearize v(p)
 let half = 0.5

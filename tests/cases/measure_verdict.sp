@@ -6,7 +6,7 @@ rload a 0 1k
 .control
 set num_threads=1
 * measurements of benches/measure, called by name
-set sourcepath = ( $ROOT/benches/measure )
+setcs sourcepath = ( $ROOT/benches/measure )
 tran 10n 1u
 let reads_ok = 0
 read_at v(a) 0.5u level reads_ok

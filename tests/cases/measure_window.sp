@@ -7,7 +7,7 @@ rload a 0 1k
 .control
 set num_threads=1
 * measurements of benches/measure, called by name
-set sourcepath = ( $ROOT/benches/measure )
+setcs sourcepath = ( $ROOT/benches/measure )
 tran 5n 4u
 let found = 0
 window v(a) max 0 4u peak found

@@ -7,7 +7,7 @@ rload a 0 1k
 .control
 set num_threads=1
 * measurements of benches/measure, called by name
-set sourcepath = ( $ROOT/benches/measure )
+setcs sourcepath = ( $ROOT/benches/measure )
 tran 10n 4u
 
 let reads_ok = 0

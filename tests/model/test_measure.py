@@ -126,6 +126,20 @@ class Frames(unittest.TestCase):
             self.assertEqual(len(set(frame[1:5])), 4)
 
 
+class Decks(unittest.TestCase):
+
+    def test_sequencer_runs_from_the_run_folder(self):
+        lines = model_bench.inline(os.path.join(ROOT, "benches", "fixtures", "sequencer.sp"), set())
+        text = "".join(lines)
+        self.assertIn('sim_args=["./ermine_seq"]', text)
+        self.assertNotIn("$ROOT", text)
+
+    def test_listed_cells_left_out(self):
+        lines = model_bench.inline(os.path.join(ROOT, "benches", "fixtures", "testbed.sp"), {"ermine_channel.spice"})
+        self.assertFalse(any(line.startswith(".subckt ermine_channel") for line in lines))
+        self.assertTrue(any(line.startswith(".subckt column") for line in lines))
+
+
 class Transistors(unittest.TestCase):
 
     def test_echo_lines(self):
