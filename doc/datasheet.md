@@ -71,7 +71,7 @@ The chosen column is the lowest-numbered one with `dhi` high, or if there is non
 
 ## Results
 
-Every row below was run at commit d406d05 by `signoff run signoff/ermine.toml` from a clean clone (`.ci/run`), which gave SIGNOFF PASS. The netlist column says what was simulated: "extracted core" means `rank_core` as Magic extracts it from the drawn layout (capacitance to ground and coupling) with every other cell from its schematic; "schematic" means a block bench that runs its cells alone from the schematic, with the drawn core's wiring as estimated loads where it applies. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 105 C, passives low). Rows of 0/1 figures read 1 when met. The first fourteen rows are the specification's, the rest are the design's own budget lines.
+Every row below was run at commit d406d05 by `signoff run signoff/ermine.toml` from a clean clone (`.ci/run`), which gave SIGNOFF PASS, and again at commit 88043d7 from a clean clone in a path with capitals, which gave the same figures. The netlist column says what was simulated: "extracted core" means `rank_core` as Magic extracts it from the drawn layout (capacitance to ground and coupling) with every other cell from its schematic; "schematic" means a block bench that runs its cells alone from the schematic, with the drawn core's wiring as estimated loads where it applies. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 105 C, passives low). Rows of 0/1 figures read 1 when met. The first fourteen rows are the specification's, the rest are the design's own budget lines.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
