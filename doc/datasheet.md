@@ -22,7 +22,7 @@ Channel (`cells/ermine_channel.spice`):
 |---|---|---|---|
 | `col0..col3` | analog in | 0.65 to 1.3 V while sampling 20 uA | column lines; the selected pixel sinks its photocurrent |
 | `ibias` | analog in | diode-connected NMOS | bias reference, 5 uA in |
-| `it0`, `it1` | analog out | near vdd - 1.0 V at slow_cold | absolute and relative threshold currents, sunk by the chip |
+| `it0`, `it1` | analog out | set by the outside sink; pin-diode drop below vdd | absolute and relative threshold currents, sunk by the chip |
 | `iout0..iout3` | analog out | into vdd/2 | held winner current of rank 0 to 3 |
 | `vt0`, `vt1` | digital out | rail to rail | `iout0 < it0`; `iout0 - iout1 < it1` (rank 1's copy counts only once `r1en` is high) |
 | `dhi0..3`, `dlo0..3` | digital out | rail to rail | column's share of the WTA tail above about 40% and 15% |
@@ -143,7 +143,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | slow_cold | 99.7 | 61.2 | 6.1 | 10.0 |
 | fast_hot | 66.7 | 77.6 | 5.2 | 8.5 |
 
-The kT/C column is the plain figure of the 0.32 pF hold capacitor at each corner's temperature. The output mirror samples the winner again on its own 0.31 pF, and that sample was not simulated with `.noise`. If it adds as much again, a ranked output carries about 8 nA rms at 10 uA, under 2% of the 0.5 uA ranking step.
+The kT/C column is computed by hand, sqrt(kT/C) of the 0.32 pF hold capacitor at each corner's temperature times the simulated gm; it was not simulated. The output mirror samples the winner again on its own 0.31 pF, and that sample was not simulated with `.noise`. If it adds as much again, a ranked output carries about 8 nA rms at 10 uA, under 2% of the 0.5 uA ranking step.
 
 ## Supply current
 
