@@ -20,7 +20,7 @@ xi1 clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_2
 xi2 clkb vss vss vdd vdd ck0 sky130_fd_sc_hd__inv_2
 
 * DEVICE UNDER TEST
-xo iwout ck0 vss vss vss iout0 iout1 iout2 iout3 ia0 ir0 ir1 vss vbn vdd vss outmirror
+xo iwout iwout_abs iwout_rel ck0 vss vss vss iout0 iout1 iout2 iout3 ia0 ir0 ir1 vss vbn vcp vdd vss outmirror
 
 * LOADS
 vhalf half 0 {vdd/2}

@@ -49,13 +49,13 @@ xcola0 cola0 pda0 sel vcas vof vdd vdd 0 column
 xcola1 cola1 pda1 sel vcas vof vdd vdd 0 column
 xcola2 cola2 pda2 sel vcas vof vdd vdd 0 column
 xcola3 cola3 pda3 sel vcas vof vdd vdd 0 column
-xcorea cola0 cola1 cola2 cola3 iwa wa0 wa1 wa2 wa3 exa0 exa1 exa2 exa3 smp smpd vcp vbn vcn vdd 0 rank_core
+xcorea cola0 cola1 cola2 cola3 iwa iwa_abs iwa_rel wa0 wa1 wa2 wa3 exa0 exa1 exa2 exa3 smp smpd vcp vbn vcn vdd 0 rank_core
 vsa0 wa0 sa0 0
 vsa1 wa1 sa1 0
 vsa2 wa2 sa2 0
 vsa3 wa3 sa3 0
 xdeca sa0 sa1 sa2 sa3 dhia0 dhia1 dhia2 dhia3 dloa0 dloa1 dloa2 dloa3 vbn vdd 0 decide
-xouta iwa 0 0 0 0 oa0 oa1 oa2 oa3 aa0 ra0 ra1 0 vbn vdd 0 outmirror
+xouta iwa iwa_abs iwa_rel 0 0 0 0 oa0 oa1 oa2 oa3 aa0 ra0 ra1 0 vbn vcp vdd 0 outmirror
 
 * ORDER B
 ipb0 pdb0 0 {(base + 0*spacing)*1e-6}
@@ -66,13 +66,13 @@ xcolb0 colb0 pdb0 sel vcas vof vdd vdd 0 column
 xcolb1 colb1 pdb1 sel vcas vof vdd vdd 0 column
 xcolb2 colb2 pdb2 sel vcas vof vdd vdd 0 column
 xcolb3 colb3 pdb3 sel vcas vof vdd vdd 0 column
-xcoreb colb0 colb1 colb2 colb3 iwb wb0 wb1 wb2 wb3 exb0 exb1 exb2 exb3 smp smpd vcp vbn vcn vdd 0 rank_core
+xcoreb colb0 colb1 colb2 colb3 iwb iwb_abs iwb_rel wb0 wb1 wb2 wb3 exb0 exb1 exb2 exb3 smp smpd vcp vbn vcn vdd 0 rank_core
 vsb0 wb0 sb0 0
 vsb1 wb1 sb1 0
 vsb2 wb2 sb2 0
 vsb3 wb3 sb3 0
 xdecb sb0 sb1 sb2 sb3 dhib0 dhib1 dhib2 dhib3 dlob0 dlob1 dlob2 dlob3 vbn vdd 0 decide
-xoutb iwb 0 0 0 0 ob0 ob1 ob2 ob3 ab0 rb0 rb1 0 vbn vdd 0 outmirror
+xoutb iwb iwb_abs iwb_rel 0 0 0 0 ob0 ob1 ob2 ob3 ab0 rb0 rb1 0 vbn vcp vdd 0 outmirror
 
 * OUTPUT-MIRROR LOADS
 * Every copy, the rejection copies included, drives a readout model at half the

@@ -28,9 +28,9 @@ xcola0 cola0 pda0 sel vcas vof vdd vdd 0 column
 xcola1 cola1 pda1 sel vcas vof vdd vdd 0 column
 xcola2 cola2 pda2 sel vcas vof vdd vdd 0 column
 xcola3 cola3 pda3 sel vcas vof vdd vdd 0 column
-xcorea cola0 cola1 cola2 cola3 iwa wa0 wa1 wa2 wa3 exoff exoff exoff exoff smp smpd vcp vbn vcn vdd 0 rank_core
+xcorea cola0 cola1 cola2 cola3 iwa iwa_abs iwa_rel wa0 wa1 wa2 wa3 exoff exoff exoff exoff smp smpd vcp vbn vcn vdd 0 rank_core
 xdeca wa0 wa1 wa2 wa3 dhia0 dhia1 dhia2 dhia3 dloa0 dloa1 dloa2 dloa3 vbn vdd 0 decide
-xouta iwa 0 0 0 0 oa0 oa1 oa2 oa3 aa0 ra0 ra1 0 vbn vdd 0 outmirror
+xouta iwa iwa_abs iwa_rel 0 0 0 0 oa0 oa1 oa2 oa3 aa0 ra0 ra1 0 vbn vcp vdd 0 outmirror
 
 * ORDER B
 ipb0 pdb0 0 9u
@@ -41,9 +41,9 @@ xcolb0 colb0 pdb0 sel vcas vof vdd vdd 0 column
 xcolb1 colb1 pdb1 sel vcas vof vdd vdd 0 column
 xcolb2 colb2 pdb2 sel vcas vof vdd vdd 0 column
 xcolb3 colb3 pdb3 sel vcas vof vdd vdd 0 column
-xcoreb colb0 colb1 colb2 colb3 iwb wb0 wb1 wb2 wb3 exoff exoff exoff exoff smp smpd vcp vbn vcn vdd 0 rank_core
+xcoreb colb0 colb1 colb2 colb3 iwb iwb_abs iwb_rel wb0 wb1 wb2 wb3 exoff exoff exoff exoff smp smpd vcp vbn vcn vdd 0 rank_core
 xdecb wb0 wb1 wb2 wb3 dhib0 dhib1 dhib2 dhib3 dlob0 dlob1 dlob2 dlob3 vbn vdd 0 decide
-xoutb iwb 0 0 0 0 ob0 ob1 ob2 ob3 ab0 rb0 rb1 0 vbn vdd 0 outmirror
+xoutb iwb iwb_abs iwb_rel 0 0 0 0 ob0 ob1 ob2 ob3 ab0 rb0 rb1 0 vbn vcp vdd 0 outmirror
 
 * OUTPUT-MIRROR LOADS
 vhalf half 0 {vdd/2}

@@ -25,10 +25,14 @@ cl2 in2 0 15f
 cl3 in3 0 15f
 
 * WTA UNDER TEST
-xwta in0 in1 in2 in3 iwout win0 win1 win2 win3 wg ws vbn vcn vdd 0 wta
+xwta in0 in1 in2 in3 iwout iwa iwr win0 win1 win2 win3 wg ws vbn vcn vdd 0 wta
 xdec win0 win1 win2 win3 dhi0 dhi1 dhi2 dhi3 dlo0 dlo1 dlo2 dlo3 vbn vdd 0 decide
 xod od iwout vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ output mirror input
 xoc iwout vcp od vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xad ad iwa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ flag copy inputs, as the pin's
+xac iwa vcp ad vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrd rd iwr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrc iwr vcp rd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * WIRING LOADS
 * wta is drawn inside rank_core, so its wiring lives here, rounded from the

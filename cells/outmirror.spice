@@ -17,7 +17,11 @@ xc out h x vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=
 cwx x vss 2f $ wire estimate
 .ends outmirror_copy
 
-.subckt outmirror iwout ck0 ck1 ck2 ck3 iout0 iout1 iout2 iout3 ia0 ir0 ir1 r1en vbn vdd vss
+.subckt outmirror iwout iwa iwr ck0 ck1 ck2 ck3 iout0 iout1 iout2 iout3 ia0 ir0 ir1 r1en vbn vcp vdd vss
+* FLAG COPY LOADS
+xla iwa iwa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xlr iwr iwr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * DIODE WITH CASCODE
 * The diode's gate is taken below its cascode, and the cascode gate vsh is a
 * native follower of that gate, about 0.2 V down. The window that keeps both

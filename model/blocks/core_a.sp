@@ -15,14 +15,14 @@ xcola0 cola0 pda0 sel vcas vof vdd vdd 0 column
 xcola1 cola1 pda1 sel vcas vof vdd vdd 0 column
 xcola2 cola2 pda2 sel vcas vof vdd vdd 0 column
 xcola3 cola3 pda3 sel vcas vof vdd vdd 0 column
-xcorea cola0 cola1 cola2 cola3 iwa wa0 wa1 wa2 wa3 x4 x3 x2 x1 smp smpd vcp vbn vcn vdd 0 rank_core
+xcorea cola0 cola1 cola2 cola3 iwa iwa_abs iwa_rel wa0 wa1 wa2 wa3 x4 x3 x2 x1 smp smpd vcp vbn vcn vdd 0 rank_core
 vsa0 wa0 sa0 0
 vsa1 wa1 sa1 0
 vsa2 wa2 sa2 0
 vsa3 wa3 sa3 0
 xdeca sa0 sa1 sa2 sa3 dhia0 dhia1 dhia2 dhia3 dloa0 dloa1 dloa2 dloa3 vbn vdd 0 decide
 via iwa iwma 0
-xouta iwma 0 0 0 0 oa0 oa1 oa2 oa3 aa0 ra0 ra1 0 vbn vdd 0 outmirror
+xouta iwma iwa_abs iwa_rel 0 0 0 0 oa0 oa1 oa2 oa3 aa0 ra0 ra1 0 vbn vcp vdd 0 outmirror
 
 * OUTPUT-MIRROR LOADS
 xloa0 oa0 half 0 readout

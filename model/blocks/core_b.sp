@@ -15,14 +15,14 @@ xcolb0 colb0 pdb0 sel vcas vof vdd vdd 0 column
 xcolb1 colb1 pdb1 sel vcas vof vdd vdd 0 column
 xcolb2 colb2 pdb2 sel vcas vof vdd vdd 0 column
 xcolb3 colb3 pdb3 sel vcas vof vdd vdd 0 column
-xcoreb colb0 colb1 colb2 colb3 iwb wb0 wb1 wb2 wb3 x1 x2 x3 x4 smp smpd vcp vbn vcn vdd 0 rank_core
+xcoreb colb0 colb1 colb2 colb3 iwb iwb_abs iwb_rel wb0 wb1 wb2 wb3 x1 x2 x3 x4 smp smpd vcp vbn vcn vdd 0 rank_core
 vsb0 wb0 sb0 0
 vsb1 wb1 sb1 0
 vsb2 wb2 sb2 0
 vsb3 wb3 sb3 0
 xdecb sb0 sb1 sb2 sb3 dhib0 dhib1 dhib2 dhib3 dlob0 dlob1 dlob2 dlob3 vbn vdd 0 decide
 vib iwb iwmb 0
-xoutb iwmb 0 0 0 0 ob0 ob1 ob2 ob3 ab0 rb0 rb1 0 vbn vdd 0 outmirror
+xoutb iwmb iwb_abs iwb_rel 0 0 0 0 ob0 ob1 ob2 ob3 ab0 rb0 rb1 0 vbn vcp vdd 0 outmirror
 
 * OUTPUT-MIRROR LOADS
 xlob0 ob0 half 0 readout

@@ -15,14 +15,14 @@ xcolc0 colc0 pdc0 sel vcas vof vdd vdd 0 column
 xcolc1 colc1 pdc1 sel vcas vof vdd vdd 0 column
 xcolc2 colc2 pdc2 sel vcas vof vdd vdd 0 column
 xcolc3 colc3 pdc3 sel vcas vof vdd vdd 0 column
-xcorec colc0 colc1 colc2 colc3 iwc wc0 wc1 wc2 wc3 x1 0 0 0 smp smpd vcp vbn vcn vdd 0 rank_core
+xcorec colc0 colc1 colc2 colc3 iwc iwc_abs iwc_rel wc0 wc1 wc2 wc3 x1 0 0 0 smp smpd vcp vbn vcn vdd 0 rank_core
 vsc0 wc0 sc0 0
 vsc1 wc1 sc1 0
 vsc2 wc2 sc2 0
 vsc3 wc3 sc3 0
 xdecc sc0 sc1 sc2 sc3 dhic0 dhic1 dhic2 dhic3 dloc0 dloc1 dloc2 dloc3 vbn vdd 0 decide
 vic iwc iwmc 0
-xoutc iwmc 0 0 0 0 oc0 oc1 oc2 oc3 ac0 rc0 rc1 0 vbn vdd 0 outmirror
+xoutc iwmc iwc_abs iwc_rel 0 0 0 0 oc0 oc1 oc2 oc3 ac0 rc0 rc1 0 vbn vcp vdd 0 outmirror
 
 * OUTPUT-MIRROR LOADS
 xloc0 oc0 half 0 readout

@@ -31,7 +31,7 @@ xb3 ck3_in vss vss vdd vdd ck3 sky130_fd_sc_hd__buf_2
 xbr vdd vss vss vdd vdd r1en sky130_fd_sc_hd__buf_2
 
 * DEVICE UNDER TEST
-xo iwout ck0 ck1 ck2 ck3 iout0 iout1 iout2 iout3 ia0 ir0 ir1 r1en vbn vdd vss outmirror
+xo iwout iwout_abs iwout_rel ck0 ck1 ck2 ck3 iout0 iout1 iout2 iout3 ia0 ir0 ir1 r1en vbn vcp vdd vss outmirror
 
 * LOADS
 vhalf half 0 {vdd/2}
