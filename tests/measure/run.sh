@@ -24,6 +24,14 @@ worst_error worst_last 0.6 1e-6
 worst_error worst_masked 0.25 1e-6
 worst_error worst_none 0 1e-9
 worst_error worst_missing 1e30 1e24
+worst_signed reads_ok 4 0
+worst_signed high_first 0.3 1e-6
+worst_signed low_last -0.6 1e-6
+worst_signed low_first -0.6 1e-6
+worst_signed high_last 0.3 1e-6
+worst_signed masked -0.25 1e-6
+worst_signed none 0 1e-9
+worst_signed missing 1e30 1e24
 count_wrong reads_ok 4 0
 count_wrong wrong_none 0 0
 count_wrong wrong_added 4 0
