@@ -10,6 +10,11 @@ output_copy: every rank's held copy at 2 and 20 uA
 * end of rank 1. Outputs are read at 2.85 us.
 .param high = 20 low = 2
 
+* LEVELS
+* as voltages, so the control section reads the same parameters
+vhigh high_level 0 {high}
+vlow low_level 0 {low}
+
 vdd vdd 0 {vdd}
 iref 0 ibias 5u
 xbias ibias vbn vcn vcp vcas vof vdd 0 bias
@@ -106,7 +111,7 @@ xlol3 ql3 half 0 readout
 set num_threads=1
 * measurements of benches/measure, called by name
 setcs sourcepath = ( $ROOT/benches/measure )
-save i(voh0) i(voh1) i(voh2) i(voh3) i(vol0) i(vol1) i(vol2) i(vol3)
+save high_level low_level i(voh0) i(voh1) i(voh2) i(voh3) i(vol0) i(vol1) i(vol2) i(vol3)
 tran 2n 2.9u
 
 * The figure is set only when all eight outputs are read.
@@ -122,17 +127,18 @@ read_at i(vol3) 2.85u l3 reads_ok
 let held = vector(8)
 compose held values $&h0 $&h1 $&h2 $&h3 $&l0 $&l1 $&l2 $&l3
 let held = held*1e6
-* the levels of the photocurrent sources above
+let high = v(high_level)[0]
+let low = v(low_level)[0]
 let inputs = vector(8)
-compose inputs values 20 20 20 20 2 2 2 2
+compose inputs values $&high $&high $&high $&high $&low $&low $&low $&low
 let every = vector(8)*0 + 1
 let errors = held - inputs
 let rank = 0
 while rank lt 4
   let error_high = errors[rank]
   let error_low = errors[rank + 4]
-  echo "error_20_ua_rank$&rank = $&error_high"
-  echo "error_2_ua_rank$&rank = $&error_low"
+  echo "error_high_ua_rank$&rank = $&error_high"
+  echo "error_low_ua_rank$&rank = $&error_low"
   let rank = rank + 1
 end
 worst_signed held inputs every worst
