@@ -59,7 +59,10 @@ channel: build
 # DATASHEET RECORDS, OUTSIDE CI
 records: build
 	$(SIGNOFF) sim records/records.toml error_sweep -j 3
-	$(SIGNOFF) sim records/records.toml yield_op --corner slow_cold --samples 40 --at base=2,5,10,15,18.5 -j 4
+	$(SIGNOFF) sim records/records.toml yield_op --corner slow_cold --samples 40 --at base=2,5,10,15,18.5 --at spacing=0.5,0.25 -j 8
+	$(SIGNOFF) sim records/records.toml output_copy --corner slow_cold,fast_hot --samples 40 --at high=5,10,15,20 -j 8
+	$(SIGNOFF) sim records/records.toml flags_mismatch --corner slow_cold,fast_hot --samples 40 -j 8
+	$(SIGNOFF) sim records/records.toml matching --corner slow_cold,fast_hot --schematic
 	$(SIGNOFF) sim records/records.toml noise --schematic
 	$(SIGNOFF) sim records/records.toml power_blocks
 	python3 records/plot_curves.py

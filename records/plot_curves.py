@@ -1,6 +1,8 @@
 """Datasheet curves from the records runs: ranked output error against input
-(error_sweep, three corners) and ranking yield against input level (yield_op,
-40 samples at slow_cold)."""
+(error_sweep, three corners), ranking yield against input level at 0.5 and
+0.25 uA spacing (yield_op, 40 samples at slow_cold), sigma of the held outputs
+against input (output_copy, 40 samples at slow_cold and fast_hot) and flag
+yield (flags_mismatch, 40 samples at slow_cold and fast_hot)."""
 
 import os
 import sys
@@ -11,10 +13,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from runs import ROOT, SAMPLES, MeasureError, level_yield, sweep_errors  # noqa: E402
+from runs import ROOT, SAMPLES, MeasureError, flag_yield, held_sigma, level_yield, sweep_errors  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 LEVELS = ["2.0", "5.0", "10.0", "15.0", "18.5"]
+HELD_LEVELS = ["2.0", "5.0", "10.0", "15.0", "20.0"]
+MISMATCH_CORNERS = ["slow_cold", "fast_hot"]
 
 
 # PLOTS
@@ -39,19 +43,51 @@ def main():
 
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     levels = [float(level) for level in LEVELS]
-    yields = [level_yield(level) for level in LEVELS]
-    for level, value in zip(LEVELS, yields):
-        print(f"yield_op slow_cold base {level} uA: yield {value:.3f} over {SAMPLES} samples")
-    axes.plot(levels, yields, marker="o")
+    for spacing, marker in [("0.5", "o"), ("0.25", "s")]:
+        yields = [level_yield(level, spacing) for level in LEVELS]
+        for level, value in zip(LEVELS, yields):
+            print(f"yield_op slow_cold base {level} uA spacing {spacing} uA: yield {value:.3f} over {SAMPLES} samples")
+        axes.plot(levels, yields, marker=marker, label=f"{spacing} uA apart")
     axes.axhline(0.95, color="grey", linestyle="--", linewidth=1)
     axes.set_ylim(0, 1.05)
-    axes.set_xlabel("lowest of four inputs, 0.5 uA apart (uA)")
+    axes.set_xlabel("lowest of four inputs (uA)")
     axes.set_ylabel("ranking yield")
     axes.set_title("Ranking yield, 40 samples at slow_cold, extracted rank_core (records yield_op)",
                    fontsize=9)
+    axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "yield_vs_level.png"))
+
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    levels = [float(level) for level in HELD_LEVELS]
+    for corner, marker in zip(MISMATCH_CORNERS, ["s", "^"]):
+        spreads = [3 * held_sigma(corner, level) for level in HELD_LEVELS]
+        for level, value in zip(HELD_LEVELS, spreads):
+            print(f"output_copy {corner} {level} uA: 3 sigma {value:.3f} uA over {SAMPLES} samples and 4 ranks")
+        axes.plot(levels, spreads, marker=marker, label=corner)
+    axes.axhline(0.6, color="grey", linestyle="--", linewidth=1)
+    axes.set_ylim(bottom=0)
+    axes.set_xlabel("input (uA)")
+    axes.set_ylabel("3 sigma of held output (uA)")
+    axes.set_title("Held outputs under mismatch, 40 samples, extracted rank_core (records output_copy)",
+                   fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(ROOT, "doc", "held_sigma_vs_input.png"))
+
+    figure, axes = plt.subplots(figsize=(4, 2.6), dpi=100)
+    yields = [flag_yield(corner) for corner in MISMATCH_CORNERS]
+    for corner, value in zip(MISMATCH_CORNERS, yields):
+        print(f"flags_mismatch {corner}: yield {value:.3f} over {SAMPLES} samples")
+    axes.bar(MISMATCH_CORNERS, yields, width=0.5)
+    axes.axhline(0.95, color="grey", linestyle="--", linewidth=1)
+    axes.set_ylim(0, 1.05)
+    axes.set_ylabel("both flags right, four cases")
+    axes.set_title("Flag yield, 40 samples (records flags_mismatch)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(os.path.join(ROOT, "doc", "flag_yield.png"))
     return 0
 
 

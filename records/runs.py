@@ -31,15 +31,59 @@ def sweep_errors(corner):
 
 # YIELD AGAINST LEVEL
 
-def ranked(log):
-    match = re.search(r"^ranked = ([01])\s*$", model_bench.read_text(log), re.MULTILINE)
+def verdict(log, name):
+    """The 0/1 verdict NAME that a run printed."""
+    match = re.search(rf"^{name} = ([01])\s*$", model_bench.read_text(log), re.MULTILINE)
     if not match:
-        raise MeasureError(f"{log}: no verdict")
+        raise MeasureError(f"{log}: no {name}")
     return int(match.group(1))
 
 
-def level_yield(level):
-    folder = os.path.join(RUNS, "ermine.sim.yield_op", "spec", "yield_op")
-    verdicts = [ranked(os.path.join(folder, f"slow_cold_base_{level}_sample_{sample}", "run.log"))
-                for sample in range(1, SAMPLES + 1)]
+def ranked(log):
+    return verdict(log, "ranked")
+
+
+def figure(log, name):
+    """The number NAME that a run printed."""
+    match = re.search(rf"^{name} = ([-+0-9.eE]+)\s*$", model_bench.read_text(log), re.MULTILINE)
+    if not match:
+        raise MeasureError(f"{log}: no {name}")
+    return float(match.group(1))
+
+
+def sample_logs(bench, where):
+    folder = os.path.join(RUNS, f"ermine.sim.{bench}", "spec", bench)
+    return [os.path.join(folder, f"{where}_sample_{sample}", "run.log") for sample in range(1, SAMPLES + 1)]
+
+
+def level_yield(level, spacing="0.5"):
+    verdicts = [ranked(log) for log in sample_logs("yield_op", f"slow_cold_base_{level}_spacing_{spacing}")]
+    return sum(verdicts) / len(verdicts)
+
+
+# HELD OUTPUTS AND FLAGS UNDER MISMATCH
+
+def spread(values):
+    """Standard deviation about the mean, over at least two values."""
+    if len(values) < 2:
+        raise MeasureError("a spread needs two values or more")
+    mean = sum(values) / len(values)
+    return (sum((value - mean) ** 2 for value in values) / (len(values) - 1)) ** 0.5
+
+
+def held_errors(logs, side):
+    """Every rank's held-output error on the high or low channel of output_copy."""
+    return [figure(log, f"error_{side}_ua_rank{rank}") for log in logs for rank in range(4)]
+
+
+def held_sigma(corner, level):
+    """Sigma of the held outputs at one level, pooled over the four ranks.
+    2 uA is the low channel of the 20 uA runs; other levels are the high channel."""
+    if float(level) == 2.0:
+        return spread(held_errors(sample_logs("output_copy", f"{corner}_high_20.0"), "low"))
+    return spread(held_errors(sample_logs("output_copy", f"{corner}_high_{level}"), "high"))
+
+
+def flag_yield(corner):
+    verdicts = [verdict(log, "correct") for log in sample_logs("flags_mismatch", corner)]
     return sum(verdicts) / len(verdicts)
