@@ -65,7 +65,7 @@ xcas vcnr vbn vdd 0 reject_cascode
 ia gi 0 4.5u
 it0 pt0 0 5u
 xha gi ia0 vcp vdd held_source
-xta pt0 ia1 vdd reject_threshold
+xta pt0 ia1 vdd 0 reject_threshold
 xwa ia0 ia1 ag as vbn vcnr vdd 0 wta2
 xfa ia0 ia1 vt0 vbn vdd 0 reject_flag
 
@@ -75,7 +75,7 @@ ir1 gr1 0 0
 it1 pt1 0 2u
 xhr0 gr0 ir0 vcp vdd held_source
 xhr1 gr1 ir1 vcp vdd held_source
-xtr pt1 ir1 vdd reject_threshold
+xtr pt1 ir1 vdd 0 reject_threshold
 xwr ir0 ir1 rg rs vbn vcnr vdd 0 wta2
 xfr ir0 ir1 vt1 vbn vdd 0 reject_flag
 

@@ -1,79 +1,129 @@
-.subckt outmirror_track g ck ckb hold vdd vss
-* TRACK SWITCH AND HOLD
-* Gate levels run 0.8 to 1.5 V over the corners, so the PMOS half carries the
-* top and the NMOS half the bottom of the range. Half-size dummies take back
-* the channel charge on the hold side.
-xsn g ck hold vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ lvt: 0.1 V overdrive at 0.8 V, slow_cold
-xsp g ckb hold vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ L 0.35: lvt pfet minimum length
-xdn hold ckb hold vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy, half width
-xdp hold ck hold vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy, half width
-xch hold vdd sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 0.31 pF: injection and droop budget
-chw hold vss 10f $ wire estimate
-.ends outmirror_track
+.subckt outmirror_phase ck smp smpb smpd smpdb vdd vss
+* LOCAL DELAY
+* The gate switch opens before the input switch at the fall of ck, and closes
+* after it at the rise, so smp is ck and its delayed copy, smpd either of them.
+* The rise of smp lags that of smpd by 14 to 29 ns, which the sample window
+* absorbs.
+xd1n ckx ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L 4 and the MIM loads: 19 ns at fast_hot, 45 ns at slow_cold
+xd1p ckx ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xd2n ckd ckx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2p ckd ckx vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcx ckx vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcd ckd vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-.subckt outmirror_copy g h out vdd vss
-xm x g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as the diode
-xc out h x vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as the diode cascode
-cwx x vss 2f $ wire estimate
-.ends outmirror_copy
+* GATE PHASE
+xan1 smpb ck an vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xan2 an ckd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xap1 smpb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xap2 smpb ckd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsn smp smpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsp smp smpb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* INPUT PHASE
+xon1 smpdb ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xon2 smpdb ckd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xop1 om ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xop2 smpdb ckd om vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xtn smpd smpdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtp smpd smpdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends outmirror_phase
+
+.subckt outmirror_memory col out smp smpb smpd smpdb vcp vdd vss
+* MEMORY AND CASCODE
+xm s g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as colmem: holds a 2 uA sample over the drain swing at fast_hot
+xc n vcp s vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ four times the vcp replica
+
+* HOLD NODE
+* The gate switch PMOS sits in a well at vdd, unlike colmem. A well on the hold
+* node couples the switch gate into it through the well at the hold edge
+* (1 mV, 0.15 uA at 20 uA, slow_cold), and the pin memories' middle nodes
+* follow iwout above the hold level while later ranks sample, which leaks into
+* that well (a further 0.2 uA over a frame).
+xgn g smp m vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xgp g smpb m vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xgdn g smpb g vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy, half width
+xgdp g smp g g sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy, half width
+xch g vdd sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 $ 0.32 pF at cap low, as colmem
+
+* GUARD
+* While holding, the middle node follows the parked copy node, so the inner
+* switch sees the gap between two sampling levels and not the drop to the output.
+xmn m smp n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmp m smpb n m sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xkn m smpb col vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkp m smp col m sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* INPUT AND OUTPUT SWITCHES
+xin n smpd col vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xip n smpdb col m sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xon n smpdb out vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 50 mV at 20 uA, slow_cold
+xop n smpd out n sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* WIRE ESTIMATES
+cwg g vss 10f
+cwn n vss 10f
+cws s vss 5f
+cwm m vss 5f
+.ends outmirror_memory
 
 .subckt outmirror iwout iwa iwr ck0 ck1 ck2 ck3 iout0 iout1 iout2 iout3 ia0 ir0 ir1 r1en vbn vcp vdd vss
-* FLAG COPY LOADS
-xla iwa iwa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xlr iwr iwr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-
-* DIODE WITH CASCODE
-* The diode's gate is taken below its cascode, and the cascode gate vsh is a
-* native follower of that gate, about 0.2 V down. The window that keeps both
-* devices saturated (between the cascode's overdrive and its threshold below
-* iwout) then moves with the diode's Vsg over current and corner. Each rank
-* samples vsh with the gate, so every copy's lower device holds exactly the
-* diode's Vsd.
-xd dg iwout vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ L 2 halves the copies' output conductance at 105 C
-xs iwout vsh dg vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ overdrive under 0.1 V at 20 uA
-xf vdd iwout vsh vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L 0.9: longest native model bin at this width
-xfb vsh vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA from the bias unit
-cwd iwout vss 20f $ wire estimate, four track switches
-cwh vsh vss 20f
-
-* CLOCK INVERTERS
-xi0n ck0b ck0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xi0p ck0b ck0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xi1n ck1b ck1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xi1p ck1b ck1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xi2n ck2b ck2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xi2p ck2b ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xi3n ck3b ck3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xi3p ck3b ck3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* PHASES
+xp0 ck0 smp0 smpb0 smpd0 smpdb0 vdd vss outmirror_phase
+xp1 ck1 smp1 smpb1 smpd1 smpdb1 vdd vss outmirror_phase
+xp2 ck2 smp2 smpb2 smpd2 smpdb2 vdd vss outmirror_phase
+xp3 ck3 smp3 smpb3 smpd3 smpdb3 vdd vss outmirror_phase
 xirn r1enb r1en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xirp r1enb r1en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* RANK 0: PIN, ABSOLUTE AND RELATIVE COPIES
-xt0 iwout ck0 ck0b g0 vdd vss outmirror_track
-xu0 vsh ck0 ck0b h0 vdd vss outmirror_track
-xo0 g0 h0 iout0 vdd vss outmirror_copy
-xa0 g0 h0 ia0 vdd vss outmirror_copy
-xr0 g0 h0 ir0 vdd vss outmirror_copy
+* PIN MEMORIES
+xo0 iwout iout0 smp0 smpb0 smpd0 smpdb0 vcp vdd vss outmirror_memory
+xo1 iwout iout1 smp1 smpb1 smpd1 smpdb1 vcp vdd vss outmirror_memory
+xo2 iwout iout2 smp2 smpb2 smpd2 smpdb2 vcp vdd vss outmirror_memory
+xo3 iwout iout3 smp3 smpb3 smpd3 smpdb3 vcp vdd vss outmirror_memory
 
-* RANK 1: PIN AND RELATIVE COPIES
+* FLAG MEMORIES
+xa0 iwa ia0 smp0 smpb0 smpd0 smpdb0 vcp vdd vss outmirror_memory
+xr0 iwr ir0 smp0 smpb0 smpd0 smpdb0 vcp vdd vss outmirror_memory
+xr1 iwr r1d smp1 smpb1 smpd1 smpdb1 vcp vdd vss outmirror_memory
+
+* RANK 1 RELATIVE COPY STEERING
 * ir1 is steered to ground until rank 1 has captured a winner, so that a floor
-* win adds nothing to the relative threshold.
-xt1 iwout ck1 ck1b g1 vdd vss outmirror_track
-xu1 vsh ck1 ck1b h1 vdd vss outmirror_track
-xo1 g1 h1 iout1 vdd vss outmirror_copy
-xr1 g1 h1 r1d vdd vss outmirror_copy
-* Low-threshold halves, because ir1 sits near 1.1 V at slow_cold, where a
-* standard pfet gated to ground barely conducts.
+* win adds nothing to the relative threshold. Low-threshold halves, because
+* ir1 sits near 1.1 V at slow_cold, where a standard pfet gated to ground
+* barely conducts.
 xr1onp ir1 r1enb r1d vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr1onn ir1 r1en r1d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xr1off r1d r1enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwr1 r1d vss 5f $ wire estimate
 
-* RANKS 2 AND 3
-xt2 iwout ck2 ck2b g2 vdd vss outmirror_track
-xu2 vsh ck2 ck2b h2 vdd vss outmirror_track
-xo2 g2 h2 iout2 vdd vss outmirror_copy
-xt3 iwout ck3 ck3b g3 vdd vss outmirror_track
-xu3 vsh ck3 ck3b h3 vdd vss outmirror_track
-xo3 g3 h3 iout3 vdd vss outmirror_copy
+* COPY NODE PARKS
+* While none of its memories samples, a copy node is carried by a diode of half
+* the memory's W/L and a microamp from a long pull-down, so it waits just below
+* its sampling level and the WTA's copy cascode stays saturated.
+xpw1 pw1 smpd0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W 4: parks 0.14 to 0.17 V under the 20 uA sampling level
+xpw2 pw2 smpd1 pw1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpw3 pw3 smpd2 pw2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpw4 pw4 smpd3 pw3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpwd iwout iwout pw4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpwl1 iwout smpdb0 pwl1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L 32 in all, as the two L 16 of the colmem park
+xpwl2 pwl1 smpdb1 pwl2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpwl3 pwl2 smpdb2 pwl3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpwl4 pwl3 smpdb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xpa1 pa1 smpd0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpad iwa iwa pa1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpal1 iwa smpdb0 pal1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpal2 pal1 smpdb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xpr1 pr1 smpd0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpr2 pr2 smpd1 pr1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprd iwr iwr pr2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprl1 iwr smpdb0 prl1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xprl2 prl1 smpdb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* WIRE ESTIMATES
+cwo iwout vss 20f $ four memories
+cwa iwa vss 10f
+cwr iwr vss 15f
+cwc vcp vss 20f
 .ends outmirror

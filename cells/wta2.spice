@@ -2,9 +2,17 @@
 
 * INPUT TRANSISTORS
 * W/L 6/5 lowers gm/Id against the main WTA at about the same area, so the loop
-* needs less node capacitance and the flag resolves a 0.5 uA step within 250 ns.
-xm0 d0 vcg vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm1 d1 vcg vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* needs less node capacitance. More gate area on vcg costs phase margin at once
+* (W/L 8/7 left -4 deg at ff, 1.98 V, -40 C).
+xm0 d0 vcg s0 vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm1 d1 vcg s1 vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* DEGENERATION
+* Triode devices with their gates at vdd, as under the main WTA's inputs. The
+* 70 mV they drop at 20 uA divides the pair's offset at the relative compare,
+* and raises the winner node by as much.
+xr0 s0 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3.5 kohm at slow_cold, 1 V overdrive
+xr1 s1 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUT CASCODES
 xk0 in0 vcn d0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -49,7 +49,7 @@ set mem_box [core::size rank_core_mem]
 set wta_height [lindex $wta_box 3]
 set mem_height [lindex $mem_box 3]
 
-set wta_nets {vcg vcs vbn vcn iwout in0 in1 in2 in3 win0 win1 win2 win3}
+set wta_nets {vcg vcs vbn vcn iwout iwa iwr in0 in1 in2 in3 win0 win1 win2 win3}
 foreach net $wta_nets {
     set wta_x($net) [wta::trunk_x $net]
 }
@@ -62,7 +62,7 @@ foreach net $mem_nets {
 # One metal2 track a net between the two regions: the WTA's own pins lowest,
 # then the column lines, the exclusion lines and the joining nets nearest to
 # the memories. Column lines and joining nets have vss tracks between them.
-set tracks {vbn vcn iwout win0 win1 win2 win3 vss col0 vss col1 vss col2 vss col3 vss \
+set tracks {vbn vcn iwout iwa iwr win0 win1 win2 win3 vss col0 vss col1 vss col2 vss col3 vss \
     ex0 ex1 ex2 ex3 vss in0 vss in1 vss in2 vss in3 vss}
 set track_pitch 120
 set joining_pitch 240  ;# joining nets further from their shields, for less load
@@ -184,7 +184,7 @@ core::pin vdd metal2 100 [expr {$wta_height - 500}] 500 [expr {$wta_height - 100
 
 # PINS
 # in the schematic's port order
-foreach net {col0 col1 col2 col3 iwout win0 win1 win2 win3 ex0 ex1 ex2 ex3 smp smpd vcp vbn vcn vdd vss} {
+foreach net {col0 col1 col2 col3 iwout iwa iwr win0 win1 win2 win3 ex0 ex1 ex2 ex3 smp smpd vcp vbn vcn vdd vss} {
     lassign [dict get $core::pins $net] layer x1 y1 x2 y2
     box $x1 $y1 $x2 $y2
     label $net FreeSans 0.1 0 0 0 c $layer

@@ -3,10 +3,12 @@
 namespace eval wta {
     variable x0 0
     variable y0 0
-    variable nets {vss vdd vcg vcs vbn vcn in0 in1 in2 in3 iwout win0 win1 win2 win3 \
-        floor fgate d0 d1 d2 d3 d4 d5 s0 s1 s2 s3 y0 y1 y2 y3 vcc ya}
-    variable ports {in0 in1 in2 in3 iwout win0 win1 win2 win3 vcg vcs vbn vcn vdd vss}
+    # The r trunks stand left of the input trunks, so that no input track crosses them.
+    variable nets {vss vdd vcg vcs vbn vcn r0 r1 r2 r3 r4 r5 r6 r7 in0 in1 in2 in3 iwout iwa iwr \
+        win0 win1 win2 win3 floor fgate d0 d1 d2 d3 d4 d5 d6 d7 s0 s1 s2 s3 y0 y1 y2 y3 vcc ya}
+    variable ports {in0 in1 in2 in3 iwout iwa iwr win0 win1 win2 win3 vcg vcs vbn vcn vdd vss}
     variable shielded {in0 in1 in2 in3}  ;# vss on both sides, on trunks and tracks
+    variable matched {r0 r1 r2 r3 r4 r5 r6 r7}  ;# tracks of one length in every band
     variable trunk_gap 400  ;# centre to centre beside a shielded trunk, for less load
     variable track_gap 200  ;# beside a shielded track; deeper bands lengthen gate stubs side by side
     variable tracks {}
@@ -202,16 +204,19 @@ proc wta::band {requests nets base direction layer} {
         }
         lappend made [list $net $ty $xmax]
     }
-    # shielded tracks of one length, each shield as long as its neighbours
-    set reach 0
-    foreach t $made {
-        lassign $t net ty xmax
-        if {$net in $shielded} { set reach [expr {max($reach, $xmax - [trunk_x $net])}] }
-    }
-    for {set k 0} {$k < [llength $made]} {incr k} {
-        lassign [lindex $made $k] net ty xmax
-        if {$net in $shielded} {
-            lset made $k 2 [expr {[trunk_x $net] + $reach}]
+    # shielded tracks of one length, matched tracks of another, each shield
+    # as long as its neighbours
+    foreach group [list $shielded $wta::matched] {
+        set reach 0
+        foreach t $made {
+            lassign $t net ty xmax
+            if {$net in $group} { set reach [expr {max($reach, $xmax - [trunk_x $net])}] }
+        }
+        for {set k 0} {$k < [llength $made]} {incr k} {
+            lassign [lindex $made $k] net ty xmax
+            if {$net in $group} {
+                lset made $k 2 [expr {[trunk_x $net] + $reach}]
+            }
         }
     }
     for {set k 0} {$k < [llength $made]} {incr k} {
@@ -239,7 +244,8 @@ proc wta::nets_of {requests} {
 
 # ROWS
 # gate tracks, segments, strip tracks
-proc wta::row {segments x y} {
+# the strip tracks follow order where one is given
+proc wta::row {segments x y {order {}}} {
     set gates {}
     foreach seg $segments {
         foreach unit [lindex $seg 5] {
@@ -259,7 +265,8 @@ proc wta::row {segments x y} {
         set x [expr {$r + 400}]
     }
     band $down $gates [expr {$device_y - 100}] -1 metal1
-    return [band $up [nets_of $up] [expr {$top + 100}] 1 metal1]
+    if {$order eq ""} { set order [nets_of $up] }
+    return [band $up $order [expr {$top + 100}] 1 metal1]
 }
 
 # CAPACITORS
@@ -408,19 +415,32 @@ proc draw_wta {x y} {
     set pmos sky130_fd_pr__pfet_01v8_lvt
     set dummy {vss vss}
 
-    # INPUT TRANSISTORS AND WINNER COPY
-    # units of W 4 L 2, four a device, two rows with a dummy at each end
-    set top 800
-    foreach order [wta::centroid {{0 1 2 3 4 5} {5 4 3 2 1 0}}] {
-        set units [list $dummy]
-        foreach i $order { lappend units [list vcg d$i] }
-        lappend units $dummy
-        set top [wta::row [list [list $nmos 2 2 vss vss $units]] $left $top]
+    # DEGENERATION
+    # One row of W 4 L 4 devices on a shared vss source, a dummy at each end.
+    # Its band and the array's hold vss and then the sources in the same order,
+    # so every r trunk has one length and r0 has a neighbour below as the others do.
+    set units [list $dummy]
+    foreach i {0 1 2 3 4 5 6 7} { lappend units [list vdd r$i] }
+    lappend units $dummy
+    set sources {r0 r1 r2 r3 r4 r5 r6 r7}
+    set top [wta::row [list [list $nmos 2 4 vss vss $units]] $left 800 [concat vss $sources]]
+
+    # INPUT TRANSISTORS, FLOOR AND WINNER COPIES
+    # units of W 4 L 2, four a device, two rows with a dummy at each end. Each
+    # device has its own source, so every unit is a segment of its own.
+    set order [concat vss $sources {d0 d1 d2 d3 d4 d5 d6 d7}]
+    foreach units [wta::centroid {{0 1 2 3 4 5 6 7} {7 6 5 4 3 2 1 0}}] {
+        set segments [list [list $nmos 2 2 vss vss [list $dummy]]]
+        foreach i $units {
+            lappend segments [list $nmos 2 2 r$i vss [list [list vcg d$i]]]
+        }
+        lappend segments [list $nmos 2 2 vss vss [list $dummy]]
+        set top [wta::row $segments $left [expr {$top + 300}] $order]
     }
 
     # CASCODES, TAIL AND FLOOR BIAS
     set segments {}
-    foreach drain {in0 in1 in2 in3 floor iwout} i {0 1 2 3 4 5} {
+    foreach drain {in0 in1 in2 in3 floor iwout iwa iwr} i {0 1 2 3 4 5 6 7} {
         lappend segments [list $nmos 4 0.5 d$i vss [list [list vcn $drain]]]
     }
     lappend segments [list $nmos 10 2 vss vss {{vbn vcs} {vbn vcs}}]
