@@ -11,7 +11,7 @@ flags_mismatch: both flags at the four 0.5 uA cases, fed by the held copies
 * Phases follow the sequencer: column 0 wins from 0.1 us and rank 0 tracks
 * from 0.225 to 0.475 us, column 1 wins from 0.6 us and rank 1 tracks from
 * 0.725 to 0.975 us, and r1en rises at 1.225 us, the end of rank 1. vt0 is
-* read at 0.72 us, where the sequencer registers it, and vt1 at 1.72 us.
+* read at 0.97 us and vt1 at 1.72 us, where the sequencer registers them.
 
 vdd vdd 0 {vdd}
 iref 0 ibias 5u
@@ -52,8 +52,8 @@ xt0d t0ref t0ref 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps
 xt1d t1ref t1ref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .subckt flag_case level0 level1 vt0 vt1 sel0 sel1 ck0 ck1 r1en t0ref t1ref vbn vcn vcp vdd vss
-xh0 level0 top0 vcp vdd held_column
-xh1 level1 top1 vcp vdd held_column
+xh0 level0 top0 vdd held_column
+xh1 level1 top1 vdd held_column
 xw top0 top1 vss vss sel0 sel1 vss vss iw iw_abs iw_rel vcn vdd vss winner_select
 xout iw iw_abs iw_rel ck0 ck1 vss vss o0 o1 o2 o3 a0 r0 r1 r1en vbn vcp vdd vss outmirror
 xrej a0 r0 r1 t0 t1 vt0 vt1 vbn vcp vdd vss reject
@@ -85,10 +85,10 @@ tran 2n 1.75u
 * The verdict starts failed and is set only when all eight flags are read.
 let half = 0.5*v(vdd)[0]
 let reads_ok = 0
-read_at v(vt00) 0.72u a0 reads_ok
-read_at v(vt01) 0.72u a1 reads_ok
-read_at v(vt02) 0.72u a2 reads_ok
-read_at v(vt03) 0.72u a3 reads_ok
+read_at v(vt00) 0.97u a0 reads_ok
+read_at v(vt01) 0.97u a1 reads_ok
+read_at v(vt02) 0.97u a2 reads_ok
+read_at v(vt03) 0.97u a3 reads_ok
 read_at v(vt10) 1.72u r0 reads_ok
 read_at v(vt11) 1.72u r1 reads_ok
 read_at v(vt12) 1.72u r2 reads_ok
@@ -113,25 +113,25 @@ while case lt 4
   if case eq 0
     let absolute_node = v(xcase0.xrej.ia1) - v(xcase0.a0)
     let relative_node = v(xcase0.r1) - v(xcase0.r0)
-    read_at absolute_node 0.72u absolute node_reads
+    read_at absolute_node 0.97u absolute node_reads
     read_at relative_node 1.72u relative node_reads
   end
   if case eq 1
     let absolute_node = v(xcase1.xrej.ia1) - v(xcase1.a0)
     let relative_node = v(xcase1.r1) - v(xcase1.r0)
-    read_at absolute_node 0.72u absolute node_reads
+    read_at absolute_node 0.97u absolute node_reads
     read_at relative_node 1.72u relative node_reads
   end
   if case eq 2
     let absolute_node = v(xcase2.xrej.ia1) - v(xcase2.a0)
     let relative_node = v(xcase2.r1) - v(xcase2.r0)
-    read_at absolute_node 0.72u absolute node_reads
+    read_at absolute_node 0.97u absolute node_reads
     read_at relative_node 1.72u relative node_reads
   end
   if case eq 3
     let absolute_node = v(xcase3.xrej.ia1) - v(xcase3.a0)
     let relative_node = v(xcase3.r1) - v(xcase3.r0)
-    read_at absolute_node 0.72u absolute node_reads
+    read_at absolute_node 0.97u absolute node_reads
     read_at relative_node 1.72u relative node_reads
   end
   let nodes[case] = absolute

@@ -252,7 +252,7 @@ module seq_bench;
   endtask
 
   function automatic int frame_cycles(input int ranks);
-    return (ranks == 2) ? 9 : 3 + 2 * ranks;
+    return (ranks == 2) ? 9 : (ranks == 1) ? 6 : 3 + 2 * ranks;
   endfunction
 
   // Thresholds closer than 0.3 uA to the value a flag compares are moved away,

@@ -44,10 +44,10 @@ xbdlo2 dlo2_src 0 0 vdd vdd dlo2 sky130_fd_sc_hd__buf_2
 xbdlo3 dlo3_src 0 0 vdd vdd dlo3 sky130_fd_sc_hd__buf_2
 
 * FLAGS
-* vt0 is right only around 2100 ns (end of rank 0 in frame A); vt1 is wrong
+* vt0 is right only around 2350 ns (a cycle after the end of rank 0 in frame A); vt1 is wrong
 * until 2750 ns in frame A, past r1en at 2600 ns, and high around 6100 ns in
 * frame B.
-vvt0 vt0_src 0 pwl(0 0 1950n 0 1952n {vdd} 2250n {vdd} 2252n 0)
+vvt0 vt0_src 0 pwl(0 0 2200n 0 2202n {vdd} 2500n {vdd} 2502n 0)
 vvt1 vt1_src 0 pwl(0 0 1000n 0 1002n {vdd} 2750n {vdd} 2752n 0 5950n 0 5952n {vdd} 6250n {vdd} 6252n 0)
 xbvt0 vt0_src 0 0 vdd vdd vt0 sky130_fd_sc_hd__buf_2
 xbvt1 vt1_src 0 0 vdd vdd vt1 sky130_fd_sc_hd__buf_2

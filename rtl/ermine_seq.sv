@@ -41,10 +41,13 @@ module ermine_seq (
   // FRAME COUNTER
   // Cycles 0 to 2 hold r0 to r5, and rank k takes cycles 3 + 2k (h0, h1) and
   // 4 + 2k (h2, h3). The sample spans r0 to r3, since a 2 uA column taken
-  // after a 20 uA frame does not settle in 250 ns at fast_hot. vt1 is taken
-  // two cycles after r1en, because the relative compare needs about 350 ns at
-  // slow_cold to settle once the rank-1 copy joins it; with h = 2 two spare
-  // cycles follow rank 1.
+  // after a 20 uA frame does not settle in 250 ns at fast_hot. The held copies
+  // reach the rejection pair only once rank 0 holds, and the absolute compare
+  // needs about 350 ns at slow_cold to settle from there, so vt0 is taken one
+  // cycle after the end of rank 0; with h = 1 one spare cycle follows rank 0.
+  // vt1 is taken two cycles after r1en, because the relative compare needs
+  // about 450 ns at slow_cold once the rank-1 copy joins it; with h = 2 two
+  // spare cycles follow rank 1.
   logic       busy;
   logic [3:0] cycle;
   logic [1:0] ranks;
@@ -55,7 +58,7 @@ module ermine_seq (
   logic [3:0] next_cycle;
   logic [1:0] next_ranks;
 
-  assign last_cycle = (ranks == 2'd1) ? 4'd8 : {1'b0, ranks, 1'b0} + 4'd4;
+  assign last_cycle = (ranks == 2'd1) ? 4'd8 : (ranks == 2'd0) ? 4'd5 : {1'b0, ranks, 1'b0} + 4'd4;
   assign accept     = !busy && start;
   assign frame_end  = busy && cycle == last_cycle;
 
@@ -219,7 +222,7 @@ module ermine_seq (
         rel_valid <= 1'b0;
         done      <= 1'b0;
       end
-      if (busy && cycle == 4'd4) abs_reject <= vt0;
+      if (busy && cycle == 4'd5) abs_reject <= vt0;
       if (busy && cycle == 4'd6) r1en <= valid[1];
       if (busy && cycle == 4'd8 && ranks != 2'd0) begin
         rel_reject <= vt1;

@@ -1,6 +1,6 @@
 model block run: output mirror, four ranks at two levels
 
-* The winner current is sunk from iwout by a matched copy, as in the wta.
+* The winner current is sunk from iwout, iwa and iwr by the WTA's copies.
 * Frame 1 samples 2, 8, 14 and 20 uA on ranks 0 to 3 (ck windows from 0.1,
 * 0.6, 1.1 and 1.6 us, 250 ns each); frame 2 samples 20, 14, 8 and 2 uA from
 * 2.1 us. The level changes 50 ns before each window; r1en is high, so every
@@ -11,12 +11,10 @@ vss vss 0 0
 iref vdd ibias 5u
 xbias ibias vbn vcn vcp vcas vof vdd vss bias
 
-* WINNER COPY
+* WINNER COPIES
 iin vdd nref pwl(0 2u 0.55u 2u 0.56u 8u 1.05u 8u 1.06u 14u 1.55u 14u 1.56u 20u
 + 2.05u 20u 2.06u 20u 2.55u 20u 2.56u 14u 3.05u 14u 3.06u 8u 3.55u 8u 3.56u 2u)
-xr nref nref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm5 d5 nref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xk5 iwm vcn d5 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xw nref iwm iwa iwr vcn vdd vss winner_copies
 vin iwout iwm 0
 
 * PHASES
@@ -31,7 +29,7 @@ xb3 ck3_in vss vss vdd vdd ck3 sky130_fd_sc_hd__buf_2
 xbr vdd vss vss vdd vdd r1en sky130_fd_sc_hd__buf_2
 
 * DEVICE UNDER TEST
-xo iwout iwout_abs iwout_rel ck0 ck1 ck2 ck3 iout0 iout1 iout2 iout3 ia0 ir0 ir1 r1en vbn vcp vdd vss outmirror
+xo iwout iwa iwr ck0 ck1 ck2 ck3 iout0 iout1 iout2 iout3 ia0 ir0 ir1 r1en vbn vcp vdd vss outmirror
 
 * LOADS
 vhalf half 0 {vdd/2}
@@ -49,6 +47,8 @@ xl3 o3 half vss readout
 xla oa half vss readout
 xlr0 or0 half vss readout
 xlr1 or1 half vss readout
+
+.include ../../benches/fixtures/winner_copies.sp
 
 .control
 set num_threads=1

@@ -132,7 +132,7 @@ module seq_directed_tb;
   // EXPECTED PHASES
   // Half-cycle j counts from the rise of r0.
   function automatic int frame_cycles(input int ranks);
-    return (ranks == 2) ? 9 : 3 + 2 * ranks;
+    return (ranks == 2) ? 9 : (ranks == 1) ? 6 : 3 + 2 * ranks;
   endfunction
 
   function automatic logic [7:0] expected_phases(input int j, input int ranks);
@@ -218,7 +218,7 @@ module seq_directed_tb;
       end
       begin
         vt0 = !abs_in;
-        wait_until(t0 + 5 * CYCLE - 30);
+        wait_until(t0 + 6 * CYCLE - 30);
         vt0 = abs_in;
         #60 vt0 = !abs_in;
       end
@@ -249,7 +249,7 @@ module seq_directed_tb;
       check(codes[k] == ref_code[k], $sformatf("h=%0d code%0d %0d expected %0d", ranks, k,
                                                codes[k], ref_code[k]));
     check(ex == excluded, $sformatf("ex %b held after the frame, expected %b", ex, excluded));
-    check(abs_reject == abs_in, "abs_reject taken at the end of rank 0");
+    check(abs_reject == abs_in, "abs_reject taken one cycle after the end of rank 0");
     check(rel_valid == (ranks >= 2), "rel_valid only for h of 2 or more");
     check(rel_reject == ref_rel_reject, "rel_reject taken two cycles after the end of rank 1");
     check(r1en == (ranks >= 2 && ref_valid[1]), "r1en kept to the frame end");
