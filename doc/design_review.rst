@@ -3,7 +3,8 @@ Design review
 
 Before design work the plan was read against the specification, with concrete cases worked by hand from the
 kit's model files. A second round followed the first simulations of ``wta`` and ``outmirror``, a third
-covered the first cells, and a fourth (C1 to C11) the complete first cut, rerun from a clean clone. The table keeps each finding, the fix taken and the test or run that covers it. A test named here
+covered the first cells, a fourth (C1 to C11) the complete first cut, rerun from a clean clone, and a fifth (D1 to D3
+here) the complete channel under mismatch. The table keeps each finding, the fix taken and the test or run that covers it. A test named here
 that is not built yet is listed in ``signoff/pending``.
 
 .. list-table::
@@ -225,6 +226,31 @@ that is not built yet is listed in ``signoff/pending``.
        nothing, so only the lower bound of 0.55 V, which keeps the photodiode biased behind the pixel cascode,
        is kept. It binds at 20 uA at slow_cold (0.648 V).
      - row ``column_line``
+   * - D1
+     - Held outputs under mismatch: at 20 uA the held copy had sigma 0.41 to 0.50 uA, mostly the ``pfet_01v8_lvt``
+       W 20 L 2 diode-copy pairs of the output mirror (about 2.7% at slow_cold) and the WTA's input device against
+       its winner copy (1.3%). ``output_accuracy`` ran on nominal devices only.
+     - high
+     - Every held output is a cascoded second-generation switched-current memory, so its own threshold cancels.
+       The WTA's input devices and winner copies sit on triode degeneration (``nfet_01v8`` W 4 L 4, gate at vdd),
+       which divides their pair error by 1 + gm R; each flag copy has a winner copy of its own.
+     - row ``output_copy_mismatch`` (``output_copy``, 20 samples at slow_cold and fast_hot); ``records/matching.sp``
+   * - D2
+     - Flags under mismatch: 4 of 20 samples got every flag right at slow_cold. The rejection copies shared D1's
+       devices, and the threshold mirrors and ``wta2`` pairs were never sampled.
+     - high
+     - Flag copies from the switched-current memories; threshold mirrors lvt W 16 L 4 on lvt triode degeneration;
+       ``wta2`` inputs on triode degeneration. The held flag copies reach the pair only once rank 0 holds, so the
+       sequencer takes ``vt0`` one cycle after the end of rank 0.
+     - row ``flags_mismatch`` (20 samples at slow_cold and fast_hot); ``flags`` at every corner
+   * - D3
+     - Ranking at the top of the range: 32 of 40 at 18.5 uA with 0.5 uA spacing. A run with mismatch on one group
+       of devices at a time showed the WTA input devices alone giving the whole loss (0.80 yield); the sense
+       copies, ``decide``, the column memories and the followers gave 1.00.
+     - high
+     - The same degeneration of the input devices: the pair error at 18.5 uA falls from 1.3% to 0.66% at
+       slow_cold.
+     - row ``rank_mismatch_top`` (``rank_op`` at base 18.5, 20 samples at slow_cold); ``make records``
 
 A second reading of the plan raised five cases that the table already holds: a near tie setting two exclusions in
 one ``ckn`` (R14), a lit unselected pixel feeding the column line (R15), wrong codes at 0.5 uA spacing passing every

@@ -6,7 +6,7 @@ A lateral-inhibition winner-take-all (WTA) finds the largest held column current
 
 ```
  photodiode   pixel      column line     rank_core                        outmirror          readout
- model    --> select --> 0.5 pF MIM  --> colmem x4 (PMOS SI memory) --> iwout --> held copies --> iout0..3
+ model    --> select --> 0.5 pF MIM  --> colmem x4 (PMOS SI memory) --> iwout --> SI memories --> iout0..3
               cascode                      | ex0..3 ^                    per rank
                                            v        |                        |
                                           wta (lateral inhibition,          reject: two wta2 --> vt0, vt1
@@ -26,7 +26,7 @@ A lateral-inhibition winner-take-all (WTA) finds the largest held column current
 | `wta` | `cells/wta.spice` | four-input lateral-inhibition WTA with floor cell and follower sense |
 | `rank_core` | `cells/rank_core.spice` | four `colmem` and one `wta` |
 | `decide` | `cells/decide.spice` | two current thresholds per column on the sensed follower currents |
-| `outmirror` | `cells/outmirror.spice` | sampled PMOS copies of the winner current, one per rank |
+| `outmirror` | `cells/outmirror.spice` | seven cascoded switched-current memories that hold the winner current: one per rank for the pins and three for the flags |
 | `wta2`, `reject` | `cells/wta2.spice`, `cells/reject.spice` | rejection pair with its threshold mirrors |
 | `bias` | `cells/bias.spice` | bias voltages from the `ibias` pin |
 | `ermine_seq` | `rtl/ermine_seq.sv` | sequencer on sky130_fd_sc_hd, routed by `flow/run.sh` |
@@ -44,7 +44,7 @@ Every row of the specification and the project's own rows, at every corner, are 
 
 ## Layout
 
-`rank_core` is drawn by `layout/rank_core.tcl` from the kit's device generators in Magic: the WTA's input, follower and sense devices in common-centroid arrays with dummies, and the four column memories interleaved about one centre with their hold capacitors. The hold nodes run between vdd shields, and the WTA inputs and column lines between vss shields, each drawn to the same length in every column. It is 230.6 um by 516.7 um. `signoff run signoff/rank_core.toml` passes Magic and KLayout DRC, LVS and extraction, and ranks 9.0, 9.5, 10.0 and 10.5 uA at three corners on the extracted netlist (`core_op`). `make layout-plot` draws `doc/rank_core_layout.png` from the GDS.
+`rank_core` is drawn by `layout/rank_core.tcl` from the kit's device generators in Magic: the WTA's input devices and three winner copies, followers and sense devices in common-centroid arrays with dummies, the input devices' triode degeneration in a row of its own, and the four column memories interleaved about one centre with their hold capacitors. The hold nodes run between vdd shields, and the WTA inputs and column lines between vss shields, each drawn to the same length in every column. It is 230.6 um by 561.7 um. `signoff run signoff/rank_core.toml` passes Magic and KLayout DRC, LVS and extraction, and ranks 9.0, 9.5, 10.0 and 10.5 uA at three corners on the extracted netlist (`core_op`). `make layout-plot` draws `doc/rank_core_layout.png` from the GDS.
 
 ![rank_core layout](doc/rank_core_layout.png)
 
@@ -54,7 +54,7 @@ Every deck runs with gear integration at reltol 1e-4. Five decks that are judged
 
 ## Phases
 
-The sequencer runs on both edges of a 4 MHz clock, so each phase is one 125 ns half-cycle. A frame is a reset of three cycles (r0 to r3 sample, r4 holds the gate with the input on, r5 turns the input off and the output on) followed by two cycles a rank, so rank k takes cycles 3 + 2k and 4 + 2k and a frame with h = 4 lasts 2.75 us. The sample is 500 ns long because a 2 uA column sampled after a 20 uA frame does not settle in 250 ns at fast_hot. In rank k, `ck[k]` tracks the winner through h0 and h1 and holds as `ckn` rises in h2. The decisions are registered at that edge, one column is chosen (the lowest-numbered above the high threshold, else the lowest above the low one), and its `ex` rises at the fall of `ckn`. `vt0` is taken at the end of rank 0. `r1en` rises at the end of rank 1 if rank 1 captured a winner, and `vt1` is taken two cycles later, so a frame with h = 2 takes nine cycles.
+The sequencer runs on both edges of a 4 MHz clock, so each phase is one 125 ns half-cycle. A frame is a reset of three cycles (r0 to r3 sample, r4 holds the gate with the input on, r5 turns the input off and the output on) followed by two cycles a rank, so rank k takes cycles 3 + 2k and 4 + 2k and a frame with h = 4 lasts 2.75 us. The sample is 500 ns long because a 2 uA column sampled after a 20 uA frame does not settle in 250 ns at fast_hot. In rank k, `ck[k]` tracks the winner through h0 and h1 and holds as `ckn` rises in h2. The decisions are registered at that edge, one column is chosen (the lowest-numbered above the high threshold, else the lowest above the low one), and its `ex` rises at the fall of `ckn`. `vt0` is taken one cycle after the end of rank 0, because the held flag copies reach the rejection pair only once rank 0 holds, so a frame with h = 1 takes six cycles. `r1en` rises at the end of rank 1 if rank 1 captured a winner, and `vt1` is taken two cycles later, so a frame with h = 2 takes nine cycles.
 
 ## Use
 

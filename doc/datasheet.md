@@ -113,6 +113,38 @@ The stretch row `rank_mismatch_fine` is missed: 26 of 40 samples rank inputs 0.2
 
 At the same commit `signoff run signoff/rank_core.toml` gave SIGNOFF PASS for the drawn core alone: Magic and KLayout DRC, LVS, extraction, and `core_op`, which ranks 9.0 to 10.5 uA in both column orders at all three corners on the extracted core. Four planted faults, each a patch applied to a copy, were caught by the checks they aim at: the floor cell's bias device drawn at L 1 (`winner_decisions`), the output-mirror copy drawn 21 um wide (`model_output_error`, through the model), two WTA input units of column 1 wired to column 2 in the layout (LVS of `rank_core.toml`), and the sequencer excluding the live choice while `ckn` is high (`sequencer_cosim` and `logic_bench`).
 
+## Matching
+
+The kit models mismatch as a threshold shift of sigma A/sqrt(W L) a device, so a matched pair moves a current I by I S sqrt(2) sigma(Vt), where S is the current's sensitivity to a threshold shift (gm/Id for a plain device, gm/(Id (1 + (gm + gmb) R)) over a degeneration R). The column memories and the output memories sample and hold with the same transistor, so their own thresholds cancel. The matched pairs that remain are the WTA's input devices against each other and against their winner copies, the threshold mirrors and the `wta2` input pairs. Each WTA input device and winner copy (`nfet_01v8` W 16 L 2) sits on an `nfet_01v8` W 4 L 4 in triode with its gate at vdd (2.8 to 3.0 kohm at slow_cold, 4.4 to 4.7 kohm at fast_hot).
+
+The WTA's sensitivities come from `records/matching.sp` at its operating point (`signoff sim records/records.toml matching --corner slow_cold,fast_hot --schematic`, commit of this section); the `reject` figures from the threshold mirror's 1 mV gate-step probe and from sampled trip points of the pair alone, both schematic.
+
+| Figure | Pair | Device, W/L, area | sigma(Vt) | S at slow_cold / fast_hot (1/V) | Share (sigma, uA) slow_cold / fast_hot |
+|---|---|---|---|---|---|
+| Held output at 20 uA | WTA input against winner copy | `nfet_01v8` 16/2, 32 um2, degenerated | 0.59 mV | 7.39 / 4.28 (15.6 / 8.55 without degeneration) | 0.124 / 0.072 |
+| Held output at 20 uA | degeneration pair | `nfet_01v8` 4/4, 16 um2, 1.0 / 1.54 V overdrive | 0.84 mV | 0.53 / 0.50 of the R shift | 0.013 / 0.008 |
+| Held output at 20 uA | output memory | `pfet_01v8_lvt` 32/4, one device | cancels | | 0 |
+| Ranking offset at 18.5 uA | two WTA input devices | `nfet_01v8` 16/2, degenerated | 0.59 mV | 7.83 / 4.70 (16.1 / 9.51 without) | 0.122 / 0.073 |
+| Absolute flag at 5 uA | WTA input against the flag copy | `nfet_01v8` 16/2, degenerated | 0.59 mV | 16.5 / 10.9 | 0.069 / 0.046 |
+| Absolute flag at 5 uA | threshold mirror | `pfet_01v8_lvt` 16/4, 64 um2, on lvt 4/16 | 1.74 mV | 1.90 / 2.13 | 0.026 / 0.026 |
+| Absolute flag at 5 uA | `wta2` inputs | `nfet_01v8` 6/5, 30 um2, degenerated | 0.61 mV | sampled | 0.046 / 0.030 |
+| Relative flag at 20 and 18.5 uA | the two columns' WTA input devices (the flag copy is common) | `nfet_01v8` 16/2, degenerated | 0.59 mV | 7.39 / 4.28 | 0.124 / 0.072 |
+| Relative flag at 2 uA | threshold mirror | `pfet_01v8_lvt` 16/4, on lvt 4/16 | 1.74 mV | 4.97 / 4.43 | 0.025 / 0.022 |
+| Relative flag at 20 uA | `wta2` inputs | `nfet_01v8` 6/5, degenerated | 0.61 mV | sampled | 0.067 / 0.041 |
+
+Before the change the held output at 20 uA carried 0.26 uA (slow_cold) from the WTA pair and about 0.54 uA from the output mirror's `pfet_01v8_lvt` W 20 L 2 diode and copy (gm/Id 8.7 per volt), and the ranking offset at 18.5 uA was 0.25 uA.
+
+Sampled, with 20 fixed-seed samples of the benches that carry the project's rows (schematic: `output_copy` and `flags_mismatch` drive the output mirror and the rejection pair through a winner selection of the WTA's own devices, `benches/fixtures/winner_select.sp`):
+
+| Figure | slow_cold | fast_hot | Run |
+|---|---|---|---|
+| sigma of a held output at 20 uA, each rank | 0.099 to 0.126 uA | 0.076 to 0.107 uA | `signoff sim signoff/ermine.toml output_copy --samples 20` |
+| sigma of a held output at 2 uA, each rank | 0.024 to 0.042 uA | 0.019 to 0.042 uA | same |
+| row `output_copy_mismatch` (mean less and plus 3 sigma of the worst of eight outputs) | -0.48 to 0.55 uA | -0.37 to 0.63 uA | same |
+| both flags right at the four 0.5 uA cases | 0.45 | 1.00 | `signoff sim signoff/ermine.toml flags_mismatch --samples 20` |
+
+The held outputs now sit near the computed shares (0.124 and 0.072 uA at 20 uA). Before the change the review sampled sigma 0.50 and 0.33 uA at 20 uA on the same corners. The flags are right in every sample at fast_hot; at slow_cold the relative compare of 20 against 18.5 uA is still settling when `vt1` is registered (442 ns after `r1en` on nominal devices, against 500 ns), so a sample whose copies narrow the 0.5 uA margin reads it wrong. That row stands in `signoff/pending`.
+
 ## Curves
 
 The curves come from `make records`, which runs `records/records.toml` (the channel configuration with the records' own benches) and draws the plots with `records/plot_curves.py`. Both were run at commit d406d05 with `rank_core` extracted.

@@ -61,3 +61,38 @@ Once the WTA inputs carried their drawn wiring (0.15 pF each, on top of 0.29 pF 
 ## Model parameters read low from a shared bias
 
 The first `model` bench ran its three column sets (ascending, descending and a near tie) as three cores in one deck, all fed from one `bias`. The memory gains it read were 0.990 against about 0.997 in the channel, so the model read its ranked outputs about 0.1 uA low, and `agreement_ua` was 0.1145 uA at tt (commit 393cbd1). Three cores load the bias's cascode levels three times as much as the channel's one. Each set now runs in a deck of its own with its own `bias`, as in the channel. The gains read 0.997 and `agreement_ua` is 0.0107 uA at tt (`signoff sim signoff/ermine.toml model --corner tt`).
+
+## Held outputs and ranking under mismatch
+
+Sampled on the complete channel, the held copy of a 20 uA winner had sigma 0.41 to 0.50 uA, and 18.5 to 20 uA inputs 0.5 uA apart ranked in 32 of 40 samples at slow_cold. The kit models mismatch as threshold only, so each matched pair adds gm/Id times its threshold difference. At slow_cold the output mirror's `pfet_01v8_lvt` W 20 L 2 diode and copies have gm/Id of 8.7 per volt at 20 uA (2.7% a pair), and the WTA's `nfet_01v8` W 16 L 2 input devices and winner copy 15.6 per volt (1.3% a pair). Runs of `rank_op` at base 18.5 with mismatch left on one group of devices at a time (scratch copies of the cells with the others' mismatch removed) gave 0.80 yield for the WTA input devices alone and 1.00 for the sense copies with `decide`, for the column memories and for the followers.
+
+Attempts on the WTA, each with `wta_loop` at fast_hot and `decide_table` at slow_cold (schematic):
+- Input devices and copy at W 24 L 3, same W/L and 2.25 times the area: the winner loop's phase margin fell from 53.6 to 31.9 deg. Twice the tail current gave 33.8 deg, and 12 um winner-node capacitors with four times the tail 46.9 deg, at a re-resolution cost that the 2 uA runner-up at slow_cold cannot pay.
+- Longer devices at lower gm/Id (W 8 L 4, W 12 L 6): 67.2 and 43.5 deg, but the winner node at slow_cold with 20 uA rose to 1.167 and 1.112 V, over its 1.05 V line.
+- A resistor in series with each winner-node capacitor, to put a zero near the crossover: 39.3 deg at 8 kohm with the W 24 L 3 devices.
+
+The fix is source degeneration by an `nfet_01v8` W 4 L 4 in triode under each input device and winner copy, with its gate at vdd. It divides the pair error by 1 + gm R (gm/Id falls from 15.6 to 7.4 per volt at 20 uA, slow_cold), lowers the loop's crossover (phase margin 62.6 deg at fast_hot with 20 uA), and costs 0.1 V of winner node (1.005 V at slow_cold). Its own threshold mismatch divides by its 1 V overdrive. On the schematic, `rank_op` at base 18.5 then ranked 20 of 20 samples at slow_cold. The output mirror became seven switched-current memories, one for each pin and each flag copy, so its own pairs are gone, and the WTA has a winner copy for each of its three users.
+
+## Absolute flag late at slow_cold with the held flag copies
+
+With the switched-current output memories, the absolute-flag copy reaches the rejection pair only once rank 0 holds, about 50 ns after `ck0` falls, where the mirror copies before it had tracked through h0 and h1. At slow_cold the pair then needed until 826 ns to settle a 5.5 uA top against the 5 uA threshold (`flags_mismatch` deck, nominal devices), 100 ns after the sequencer registered `vt0` at the end of rank 0, and `flags` missed its row there (frame 1 read `abs_reject` 1). The sequencer now takes `vt0` one cycle after the end of rank 0, as it takes `vt1` two cycles after `r1en`. A frame with h = 1 lasts six cycles; longer frames keep their length. `flags` then reads right at slow_cold.
+
+## Memory cascode level drifting over a frame
+
+The output memories' fourteen cascodes hang on `vcp` with the column memories'. With one bias unit in the `vcp` replica, `vcp` was still rising by 80 mV over a frame at fast_hot after the memories switched, and the held outputs fell with it, by up to 0.17 uA at 20 uA (`output_copy`, fast_hot, nominal). The replica now runs on four units with its resistor four times as wide, so the memory keeps its 0.44 V, and `vcp` settles within about 0.5 us. `column` reads 0.017, 0.078 and 0.091 uA at tt, slow_cold and fast_hot.
+
+## Column sources of the mismatch benches
+
+The first `output_copy` and `flags_mismatch` decks carried four column fixtures and the extracted `rank_core` for each case and took 100 s and 240 s a run, too long for 20 samples at two corners. They now drive the output mirror and the rejection pair through a winner selection built from the WTA's own input device, degeneration, cascode and copies (`benches/fixtures/winner_select.sp`), whose pairs draw the WTA's statistics, since the split run above showed that nothing else in `rank_core` moves the copies. The first column sources were cascoded `pfet_01v8_lvt` W 20 L 1 copies, whose own mismatch put 2 uA columns up to 29% off their level in some samples. They are now `pfet_01v8` W 40 L 20 copies (under 0.2% at 20 uA), and each bench reads what every column delivers rather than assuming it.
+
+## Relative flag under mismatch at slow_cold
+
+With the held flag copies, `flags_mismatch` reads both flags right in 9 of 20 samples at slow_cold and in 20 of 20 at fast_hot (schematic). The misses are the relative flag of 20 against 18.5 uA. On nominal devices that compare settles 442 ns after `r1en` at slow_cold, against the 500 ns before the sequencer registers `vt1`, so a sample whose copies narrow the 0.5 uA margin has not settled when it is read. Attempts:
+- The rejection pair's threshold mirrors and `wta2` inputs degenerated for matching: the pair's own trip-point sigma fell from 0.13 to 0.07 uA at 20 uA, slow_cold, and the yield went from 12 of 20 (with the mirror copies) to 9 of 20 with the held copies, which arrive later.
+- `r1en` 125 ns earlier, at the fall of `ckn` in rank 1 (a copy of the deck): 13 of 19 samples.
+
+The row stands in `signoff/pending`. The remaining choices are a faster relative pair (less winner-node capacitance at the same phase margin) and taking `vt1` later.
+
+## Held outputs rising with rank at fast_hot
+
+In the first frame of `output_copy` at fast_hot, each later rank reads about 0.05 uA higher than the one before, at 2 and at 20 uA alike, so the offset is a current added while the memory samples, and it grows with the number of memories already holding real values. Longer input and inner switches (L 0.5) and a hold capacitor twice as large left it unchanged. It sets the mean of the worst held output at fast_hot (0.13 uA) and the `output_copy_mismatch` row's miss by 0.03 uA. It was not traced further.
