@@ -3,8 +3,8 @@ Design review
 
 Before design work the plan was read against the specification, with concrete cases worked by hand from the
 kit's model files. A second round followed the first simulations of ``wta`` and ``outmirror``, a third
-covered the first cells, a fourth (C1 to C11) the complete first cut, rerun from a clean clone, and a fifth (D1 to D3
-here) the complete channel under mismatch. The table keeps each finding, the fix taken and the test or run that covers it. A test named here
+covered the first cells, a fourth (C1 to C11) the complete first cut, rerun from a clean clone, and a fifth (D1 to D12) the complete channel, with
+mismatch sampled. The table keeps each finding, the fix taken and the test or run that covers it. A test named here
 that is not built yet is listed in ``signoff/pending``.
 
 .. list-table::
@@ -251,6 +251,51 @@ that is not built yet is listed in ``signoff/pending``.
      - The same degeneration of the input devices: the pair error at 18.5 uA falls from 1.3% to 0.66% at
        slow_cold.
      - row ``rank_mismatch_top`` (``rank_op`` at base 18.5, 20 samples at slow_cold); ``make records``
+   * - D4
+     - Each ``dhi``/``dlo`` bit reaches several flops of ``ermine_seq`` through the choice logic, so a near tie at mid-rail can resolve differently in each.
+     - high
+     - Not built yet: one eight-flop decision register at the rise of ``ckn``, and a flow figure for it.
+     - ``signoff/pending`` (decision_register)
+   * - D5
+     - The model bench's code comparison cannot fail, because ``accuracy`` prints no codes.
+     - medium
+     - Not built yet.
+     - ``signoff/pending`` (model_code_check)
+   * - D6
+     - The model's near-tie band comes from one point and separates columns from 16 nA against d* of 37.5 nA.
+     - medium
+     - Not built yet.
+     - ``signoff/pending`` (model_near_ties)
+   * - D7
+     - The model's flags settle at once, and ``seq_bench`` runs typical parameters only.
+     - medium
+     - Not built yet; the sequencer now also takes ``vt0`` a cycle later.
+     - ``signoff/pending`` (model_flag_timing)
+   * - D8
+     - The crossings predate the present design.
+     - medium
+     - Not rerun yet.
+     - ``signoff/pending`` (crossings_rerun)
+   * - D9
+     - ``switch_overdrive`` leaves out the output-mirror switches and the ``r1en`` switch; the new output memories' gate switch reads 0.037 V at slow_cold between sampling levels.
+     - medium
+     - Not built yet.
+     - ``signoff/pending`` (output_switch_sweep)
+   * - D10
+     - ``decide_table`` prints its margin at its start value when reads fail; ``core_op``'s settling has no row; ``power`` averages the first frame.
+     - medium
+     - Not built yet.
+     - ``signoff/pending`` (bench_repairs)
+   * - D11
+     - Follower dummies stand in their own diffusion; the memory drain nodes carry 62.5 to 95.0 fF.
+     - low
+     - Not built yet.
+     - ``signoff/pending`` (core_layout_repairs)
+   * - D12
+     - The model's block runs fed ``decide`` and ``reject`` from ideal sources.
+     - low
+     - Partly: the output-mirror block run now takes the WTA's winner copies; ``decide`` and ``reject`` are not changed yet.
+     - ``signoff/pending`` (model_block_sources)
 
 A second reading of the plan raised five cases that the table already holds: a near tie setting two exclusions in
 one ``ckn`` (R14), a lit unselected pixel feeding the column line (R15), wrong codes at 0.5 uA spacing passing every
