@@ -71,13 +71,13 @@ The chosen column is the lowest-numbered one with `dhi` high, or if there is non
 
 ## Results
 
-Every row below was run at commit cc235f9 by `.ci/run` from a clean clone (`signoff run signoff/ermine.toml`), with the WTA's degenerated input devices, the switched-current output mirror and the matched rejection pair. That run ended in SIGNOFF FAIL: five rows missed, all of which now stand in `signoff/pending` (below), and `accuracy` at slow_cold ran past its 15-minute limit on the loaded machine, so its figure is missing here (its limit is now 40 minutes). The netlist column says what was simulated: "extracted core" means `rank_core` as Magic extracts it from the drawn layout (capacitance to ground and coupling) with every other cell from its schematic; "schematic" means a block bench that runs its cells alone from the schematic, with the drawn core's wiring as estimated loads where it applies. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 105 C, passives low). Rows of 0/1 figures read 1 when met. The first fourteen rows are the specification's, the rest are the design's own budget lines; the rows on mismatch are in the section below. Supply power rose from 1.44 to 1.84 mW with the output memories, their phase logic and the four-unit cascode replica; the split by block was not rerun.
+Every row below was run at commit cc235f9 by `.ci/run` from a clean clone (`signoff run signoff/ermine.toml`), with the WTA's degenerated input devices, the switched-current output mirror and the matched rejection pair. That run ended in SIGNOFF FAIL: five rows missed, all of which now stand in `signoff/pending` (below), and `accuracy` at slow_cold ran past its 15-minute limit on the loaded machine, so its figure comes from a separate run of the same commit's design (`signoff sim signoff/ermine.toml accuracy --corner slow_cold`, about 7 minutes on an idle machine, extracted core); its limit is now 40 minutes. The netlist column says what was simulated: "extracted core" means `rank_core` as Magic extracts it from the drawn layout (capacitance to ground and coupling) with every other cell from its schematic; "schematic" means a block bench that runs its cells alone from the schematic, with the drawn core's wiring as estimated loads where it applies. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 105 C, passives low). Rows of 0/1 figures read 1 when met. The first fourteen rows are the specification's, the rest are the design's own budget lines; the rows on mismatch are in the section below. Supply power rose from 1.44 to 1.84 mW with the output memories, their phase logic and the four-unit cascode replica; the split by block was not rerun.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
 | rank_mismatch | at least 0.95 yield |  | 1 (mean of 40 samples) |  | `rank_op` | extracted core |
 | rank_mismatch_fine (stretch) | at least 0.95 yield |  | 0.975 (spacing=0.25, mean of 40 samples) |  | `rank_op` | extracted core |
-| output_accuracy | at most 0.6 uA | 0.087 | not finished | 0.267 | `accuracy` | extracted core |
+| output_accuracy | at most 0.6 uA | 0.087 | 0.153 (separate run, see below) | 0.267 | `accuracy` | extracted core |
 | function_tt | at least 1 | 1 |  |  | `channel` | extracted core |
 | function | at least 1 | 1 | 1 | 1 | `channel` | extracted core |
 | function_1v5 (stretch) | at least 1 | 1 (vdd=1.5) | 1 (vdd=1.5) | 1 (vdd=1.5) | `channel` | extracted core |
