@@ -32,7 +32,22 @@ xof vof vof xo vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 xrof xo vss vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 0.2 V
 
 * PMOS CASCODE LEVEL
-xu1 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units: the output memories' cascodes load vcp too, and one unit let it drift 80 mV over a frame
-xrcp vdd yp vss sky130_fd_pr__res_high_po w=1.4 l=88 $ 0.44 V source-drain on the memory
-xcpc vcp vcp yp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ replica of the memory cascode at its 20 uA density
+* Four copies of the one-unit replica in parallel: the output memories'
+* cascodes load vcp too, and one unit let it drift 80 mV over a frame. Unit
+* devices and strips rather than one wide device and strip: a W 8 sink, a
+* w 1.4 strip and a W 40 cascode set vcp 0.1 V low at slow_cold (bins and
+* strip ends differ), which left the memories' cascodes in triode at the flag
+* and WTA input levels.
+xu1a vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one bias unit each
+xu1b vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu1c vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu1d vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrcpa vdd ypa vss sky130_fd_pr__res_high_po w=0.35 l=88 $ 0.44 V source-drain on the memory
+xrcpb vdd ypb vss sky130_fd_pr__res_high_po w=0.35 l=88
+xrcpc vdd ypc vss sky130_fd_pr__res_high_po w=0.35 l=88
+xrcpd vdd ypd vss sky130_fd_pr__res_high_po w=0.35 l=88
+xcpa vcp vcp ypa vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica of the memory cascode at its 20 uA density
+xcpb vcp vcp ypb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcpc vcp vcp ypc vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcpd vcp vcp ypd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends
