@@ -81,6 +81,10 @@ With the switched-current output memories, the absolute-flag copy reaches the re
 
 The output memories' fourteen cascodes hang on `vcp` with the column memories'. With one bias unit in the `vcp` replica, `vcp` was still rising by 80 mV over a frame at fast_hot after the memories switched, and the held outputs fell with it, by up to 0.17 uA at 20 uA (`output_copy`, fast_hot, nominal). The replica now runs on four units with its resistor four times as wide, so the memory keeps its 0.44 V, and `vcp` settles within about 0.5 us. `column` reads 0.017, 0.078 and 0.091 uA at tt, slow_cold and fast_hot.
 
+## Memory cascode level low after the four-unit replica
+
+The four-unit `vcp` replica above was drawn as one W 8 L 2 sink, one w 1.4 resistor strip and one W 40 L 1 cascode. Those are not four times the unit: the wide strip has less than a quarter of the unit strip's resistance per square once its ends are counted, and the wide devices fall in other bins. `vcp` came out at 0.18 to 0.20 V at slow_cold against 0.30 V from one unit, so a memory's source node sat 0.53 V below vdd and its cascode could follow the output only up to about 1.04 V. The rejection pair's input nodes sit at 1.13 V with 20 uA there, so the flag memories' cascodes went into triode while holding, and `output_mirror_error` read 0.153 uA at slow_cold (ir1 at 20 uA), over its 0.12 uA line. The replica is now four unit copies in parallel (sink, strip and cascode each), which puts `vcp` back at 0.30 V with the stiffness of four units. `outmirror_stage` reads 0.094 uA at slow_cold and 0.103 uA at fast_hot (schematic, commit 5d6d6f0); `flags_mismatch` at slow_cold went from 0.45 to 0.65 with it (20 samples, schematic). `near_tie_spacing` did not move (0.0594 uA at slow_cold, extracted core).
+
 ## Column sources of the mismatch benches
 
 The first `output_copy` and `flags_mismatch` decks carried four column fixtures and the extracted `rank_core` for each case and took 100 s and 240 s a run, too long for 20 samples at two corners. They now drive the output mirror and the rejection pair through a winner selection built from the WTA's own input device, degeneration, cascode and copies (`benches/fixtures/winner_select.sp`), whose pairs draw the WTA's statistics, since the split run above showed that nothing else in `rank_core` moves the copies. The first column sources were cascoded `pfet_01v8_lvt` W 20 L 1 copies, whose own mismatch put 2 uA columns up to 29% off their level in some samples. They are now `pfet_01v8` W 40 L 20 copies (under 0.2% at 20 uA), and each bench reads what every column delivers rather than assuming it.
