@@ -1,9 +1,10 @@
 .subckt outmirror_phase ck smp smpb smpd smpdb vdd vss
 * LOCAL DELAY
-* The gate switch opens before the input switch at the fall of ck, and closes
-* after it at the rise, so smp is ck and its delayed copy, smpd either of them.
-* The rise of smp lags that of smpd by 14 to 29 ns, which the sample window
-* absorbs.
+* smp follows ck and smpd its delayed copy, so the gate switch leads the input
+* switch at both edges. Closing the input switch first let the old sample drive
+* the copy node to within 40 mV of vdd for 14 to 29 ns, and each such edge
+* leaked into the held memories through their gate switch pfets (0.13 uA lost
+* by rank 0 over a frame at fast_hot).
 xd1n ckx ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L 4 and the MIM loads: 19 ns at fast_hot, 45 ns at slow_cold
 xd1p ckx ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xd2n ckd ckx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -12,18 +13,14 @@ xcx ckx vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcd ckd vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * GATE PHASE
-xan1 smpb ck an vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xan2 an ckd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xap1 smpb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xap2 smpb ckd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xgan smpb ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgap smpb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xsn smp smpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsp smp smpb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * INPUT PHASE
-xon1 smpdb ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xon2 smpdb ckd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xop1 om ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xop2 smpdb ckd om vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xian smpdb ckd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xiap smpdb ckd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xtn smpd smpdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtp smpd smpdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends outmirror_phase
@@ -41,17 +38,26 @@ xc n vcp s vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=
 * that well (a further 0.2 uA over a frame).
 xgn g smp m vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xgp g smpb m vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xgdn g smpb g vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy, half width
+xgdn g smpb g vss sky130_fd_pr__nfet_01v8_lvt w=1.05 l=0.15 ad=0.305 as=0.305 pd=2.68 ps=2.68 $ dummy, see below
 xgdp g smp g g sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy, half width
 xch g vdd sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 $ 0.32 pF at cap low, as colmem
+* The nfet dummy is wider than its switch. It nulls the whole hold step, which
+* is the pfet half's charge, most of it lost to the middle node, and the drop of
+* the memory's drain when the cascode leaves the sampling level (40 nA at 20 uA,
+* fast_hot). Half width left 0.06 uA at fast_hot and 0.1 uA at slow_cold.
 
 * GUARD
 * While holding, the middle node follows the parked copy node, so the inner
 * switch sees the gap between two sampling levels and not the drop to the output.
-xmn m smp n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmp m smpb n m sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xkn m smpb col vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkp m smp col m sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The guard and the inner switch move with the input switch. At the rise the
+* hold node is first drawn toward the parked copy node, at the fall it is
+* already open when the middle node changes sides. On the gate phase they
+* raced the gate switch, by a skew that differs with each phase's load (three
+* memories on phase 0, one on phases 2 and 3).
+xmn m smpd n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmp m smpdb n m sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xkn m smpdb col vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkp m smpd col m sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * INPUT AND OUTPUT SWITCHES
 xin n smpd col vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -90,8 +96,10 @@ xr1 iwr r1d smp1 smpb1 smpd1 smpdb1 vcp vdd vss outmirror_memory
 * ir1 is steered to ground until rank 1 has captured a winner, so that a floor
 * win adds nothing to the relative threshold. Low-threshold halves, because
 * ir1 sits near 1.1 V at slow_cold, where a standard pfet gated to ground
-* barely conducts.
-xr1onp ir1 r1enb r1d vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* barely conducts. At that level the rank 1 memory's cascode is in triode, and
+* each millivolt dropped here takes about 2 nA from the held copy, so the pfet
+* half is three times its old width (44 mV at 20 uA down to 12 mV).
+xr1onp ir1 r1enb r1d vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xr1onn ir1 r1en r1d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xr1off r1d r1enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwr1 r1d vss 5f $ wire estimate
@@ -100,26 +108,46 @@ cwr1 r1d vss 5f $ wire estimate
 * While none of its memories samples, a copy node is carried by a diode of half
 * the memory's W/L and a microamp from a long pull-down, so it waits just below
 * its sampling level and the WTA's copy cascode stays saturated.
-xpw1 pw1 smpd0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W 4: parks 0.14 to 0.17 V under the 20 uA sampling level
-xpw2 pw2 smpd1 pw1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpw3 pw3 smpd2 pw2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpw4 pw4 smpd3 pw3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpwd iwout iwout pw4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpwl1 iwout smpdb0 pwl1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L 32 in all, as the two L 16 of the colmem park
-xpwl2 pwl1 smpdb1 pwl2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpwl3 pwl2 smpdb2 pwl3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpwl4 pwl3 smpdb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Each park is cut by one switch at the diode and one at the top of the
+* pull-down, driven from a local gate of the sample phases. A cut inside a
+* chain of switches left the nodes beyond it on the copy node, and their slow
+* charging raised the later ranks' held copies by up to 20 nA at fast_hot.
 
+* pin copy node
+xwg1 pwb smpdb0 wg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xwg2 wg1 smpdb1 wg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xwg3 wg2 smpdb2 wg3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xwg4 wg3 smpdb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xwh1 pwb smpdb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xwh2 pwb smpdb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xwh3 pwb smpdb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xwh4 pwb smpdb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xwin pw pwb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xwip pw pwb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+xpw1 pw1 pwb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W 4: parks 0.08 to 0.09 V under the 20 uA sampling level, as iwa
+xpwd iwout iwout pw1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpwl1 iwout pw pwl1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ L 32 in all, as the two L 16 of the colmem park
+xpwl2 pwl1 pw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* winner flag copy node
 xpa1 pa1 smpd0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpad iwa iwa pa1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpal1 iwa smpdb0 pal1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpal2 pal1 smpdb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-xpr1 pr1 smpd0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpr2 pr2 smpd1 pr1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprd iwr iwr pr2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprl1 iwr smpdb0 prl1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xprl2 prl1 smpdb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* rejection copy node
+xrg1 prb smpdb0 rg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrg2 rg1 smpdb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrh1 prb smpdb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrh2 prb smpdb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrin pr prb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrip pr prb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+xpr1 pr1 prb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprd iwr iwr pr1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprl1 iwr pr prl1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xprl2 prl1 pr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * WIRE ESTIMATES
 cwo iwout vss 20f $ four memories
