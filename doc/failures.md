@@ -99,4 +99,15 @@ The row stands in `signoff/pending`. The remaining choices are a faster relative
 
 ## Held outputs rising with rank at fast_hot
 
-In the first frame of `output_copy` at fast_hot, each later rank reads about 0.05 uA higher than the one before, at 2 and at 20 uA alike, so the offset is a current added while the memory samples, and it grows with the number of memories already holding real values. Longer input and inner switches (L 0.5) and a hold capacitor twice as large left it unchanged. It sets the mean of the worst held output at fast_hot (0.13 uA) and the `output_copy_mismatch` row's miss by 0.03 uA. It was not traced further.
+In the first frame of `output_copy` at fast_hot, each later rank read about 0.05 uA higher than the one before, at 2 and at 20 uA alike. Longer input and inner switches (L 0.5) and a hold capacitor twice as large left it unchanged. Probes with 0 V sources in every memory branch and park (copies of the `output_copy` and `outmirror_stage` decks, fast_hot, nominal devices) found three causes:
+- At the rise of ck[k] the input switch closed 14 to 29 ns before the gate switch, so the memory's old sample drove the copy node to within 40 mV of vdd. The held memories' middle nodes follow the copy node, and their gate-switch pfets put about 100 nA into their hold nodes for the length of that spike. Rank 0, held longest, lost 0.13 uA at 20 uA by the read, rank 3 nothing.
+- The copy-node parks were cut inside a chain of series switches. The nodes beyond the open switch stayed on the copy node and their slow charging took 0 to 22 nA from it during ranks 0 to 3, on top of each sample.
+- The guard and inner switch ran on the gate phase and raced the gate switch by a skew that depends on how many memories a phase drives, so the hold step went +84 uV on rank 0 and -87 uV on rank 2.
+
+The fix: `smp` follows ck and `smpd` its delayed copy, so the gate switch leads the input switch at both edges; the guard moves to the input phase; each park is cut by one switch at its diode and one at its pull-down, from a local gate of the sample phases; the nfet dummy of the gate switch is W 1.05 rather than half width, which nulls the net hold step. The ir1 steering pfet went from W 4 to W 12 (44 to 12 mV at 20 uA, slow_cold). `output_copy` (20 samples, schematic) then reads 0.432 uA at fast_hot (from 0.514 on the corrected cascode level) and 0.583 uA at slow_cold (from 0.594), and `outmirror_stage` 0.016, 0.074 and 0.081 uA at tt, slow_cold and fast_hot. Attempts that failed on the way (`outmirror_stage`, one corner a run):
+- Park fix and guard on the input phase with the half-width dummy: a uniform +0.06 uA at fast_hot and +0.105 uA at slow_cold, which the old race had hidden.
+- Both dummies removed: -0.06 uA at fast_hot and +0.05 uA at slow_cold at 20 uA; only the nfet dummy: -0.10 uA at fast_hot; only the pfet dummy: +0.10 and +0.16 uA.
+- The gate switch's pfet half alone: +0.28 to +0.32 uA at slow_cold, the hold node no longer settles.
+- Park, guard and the W 1.05 dummy with the old phase order: `output_copy` at fast_hot 0.553 uA, since the hold drift was still there and the worst error changed sign between samples.
+
+At slow_cold the figure is now set by the per-rank sigma at 20 uA (0.14 uA for rank 0 and 0.13 for rank 3, 0.07 to 0.10 for ranks 1 and 2), which was not traced. At fast_hot the memories sample about 0.1 uA above the column current, so that part of the mean comes from the winner copy path upstream of the mirror.
