@@ -144,8 +144,8 @@ foreach net $tracks ty $track_y {
 }
 
 # SHIELD RISERS
-# the WTA's shield trunks climb on beside the joining nets' risers
-foreach x [wta::shield_x] {
+# the input shields climb on beside the joining nets' risers
+foreach x [wta::shield_x $wta::inputs] {
     core::rect metal3 [expr {$x - 50}] [expr {$wta_height - 100}] [expr {$x + 50}] [expr {[lindex $shield_tracks end] + 40}]
     foreach ty $shield_tracks { core::via2 $x $ty }
 }

@@ -7,10 +7,15 @@ namespace eval wta {
     variable nets {vss vdd vcg vcs vbn vcn r0 r1 r2 r3 r4 r5 r6 r7 in0 in1 in2 in3 iwout iwa iwr \
         win0 win1 win2 win3 floor fgate d0 d1 d2 d3 d4 d5 d6 d7 s0 s1 s2 s3 y0 y1 y2 y3 vcc ya}
     variable ports {in0 in1 in2 in3 iwout iwa iwr win0 win1 win2 win3 vcg vcs vbn vcn vdd vss}
-    variable shielded {in0 in1 in2 in3}  ;# vss on both sides, on trunks and tracks
+    variable inputs {in0 in1 in2 in3}
+    variable drains {d0 d1 d2 d3 d4 d5 d6 d7}
+    # vss on both sides, on trunks and tracks. Drains are shielded too: a cascode
+    # passes charge coupled onto its drain straight to its input, so a losing
+    # neighbour's falling drain would hold back the column beside it in a near tie.
+    variable shielded [concat $inputs $drains]
     variable matched {r0 r1 r2 r3 r4 r5 r6 r7}  ;# tracks of one length in every band
-    variable trunk_gap 400  ;# centre to centre beside a shielded trunk, for less load
-    variable track_gap 200  ;# beside a shielded track; deeper bands lengthen gate stubs side by side
+    variable trunk_gap 400  ;# centre to centre beside an input trunk, for less load
+    variable track_gap 200  ;# beside an input track; deeper bands lengthen gate stubs side by side
     variable tracks {}
     variable vias {}
     variable right 0
@@ -69,15 +74,15 @@ proc wta::guard {nets} {
 }
 
 # track or trunk offsets along a guarded list, 1 um apart and further
-# beside a shielded net
+# beside an input
 proc wta::offsets {entries gap} {
-    variable shielded
+    variable inputs
     set offset 0
     set previous ""
     set result {}
     foreach net $entries {
         if {$previous ne ""} {
-            if {$net in $shielded || $previous in $shielded} {
+            if {$net in $inputs || $previous in $inputs} {
                 incr offset $gap
             } else {
                 incr offset 200
@@ -103,10 +108,16 @@ proc wta::trunk_x {net} {
     return [dict get [slots] $net]
 }
 
-proc wta::shield_x {} {
+# every shield trunk, or only those beside the given nets
+proc wta::shield_x {{beside {}}} {
+    set slots [slots]
     set xs {}
-    foreach {net x} [slots] {
-        if {$net eq "shield"} { lappend xs $x }
+    for {set k 0} {$k < [llength $slots]} {incr k 2} {
+        if {[lindex $slots $k] ne "shield"} continue
+        set near [list [lindex $slots [expr {$k - 2}]] [lindex $slots [expr {$k + 2}]]]
+        if {$beside eq "" || [lindex $near 0] in $beside || [lindex $near 1] in $beside} {
+            lappend xs [lindex $slots [expr {$k + 1}]]
+        }
     }
     return $xs
 }
@@ -314,17 +325,22 @@ proc wta::trunks {top} {
     variable tracks
     variable nets
     variable ports
-    variable shielded
+    variable inputs
+    variable drains
     variable right
     set rail 600
     set height [expr {$top + 300 + $rail}]
     rect metal2 0 0 $right $rail
     rect metal2 0 [expr {$height - $rail}] $right $height
-    # shielded trunks all start at the lowest of their tracks
-    set shielded_low {}
-    foreach t $tracks {
-        lassign $t tnet ty
-        if {$tnet in $shielded && ($shielded_low eq "" || $ty < $shielded_low)} { set shielded_low $ty }
+    # input trunks all start at the lowest input track, drain trunks at the lowest drain track
+    set start {}
+    foreach group {inputs drains} {
+        set low {}
+        foreach t $tracks {
+            lassign $t tnet ty
+            if {$tnet in [set $group] && ($low eq "" || $ty < $low)} { set low $ty }
+        }
+        dict set start $group $low
     }
     foreach net $nets {
         set tx [trunk_x $net]
@@ -345,7 +361,9 @@ proc wta::trunks {top} {
         if {$net eq "vdd"} {
             foreach ry {150 450} { via via2 $tx [expr {$height - $ry}] }
         }
-        if {$net in $shielded} { set low $shielded_low }
+        foreach group {inputs drains} {
+            if {$net in [set $group]} { set low [dict get $start $group] }
+        }
         if {$net in $ports} { set high [expr {$height - 100}] }
         rect metal3 [expr {$tx - 50}] [expr {$low - 50}] [expr {$tx + 50}] [expr {$high + 50}]
     }
@@ -441,7 +459,7 @@ proc draw_wta {x y} {
     # CASCODES, TAIL AND FLOOR BIAS
     set segments {}
     foreach drain {in0 in1 in2 in3 floor iwout iwa iwr} i {0 1 2 3 4 5 6 7} {
-        lappend segments [list $nmos 4 0.5 d$i vss [list [list vcn $drain]]]
+        lappend segments [list $nmos 8 1 d$i vss [list [list vcn $drain]]]
     }
     lappend segments [list $nmos 10 2 vss vss {{vbn vcs} {vbn vcs}}]
     lappend segments [list $nmos 1 10 vss vss {{vbn fgate}}]

@@ -44,7 +44,7 @@ Every row of the specification and the project's own rows, at every corner, are 
 
 ## Layout
 
-`rank_core` is drawn by `layout/rank_core.tcl` from the kit's device generators in Magic: the WTA's input devices and three winner copies, followers and sense devices in common-centroid arrays with dummies, the input devices' triode degeneration in a row of its own, and the four column memories interleaved about one centre with their hold capacitors. The hold nodes run between vdd shields, and the WTA inputs and column lines between vss shields, each drawn to the same length in every column. It is 230.6 um by 561.7 um. `signoff run signoff/rank_core.toml` passes Magic and KLayout DRC, LVS and extraction, and ranks 9.0, 9.5, 10.0 and 10.5 uA at three corners on the extracted netlist (`core_op`). `make layout-plot` draws `doc/rank_core_layout.png` from the GDS.
+`rank_core` is drawn by `layout/rank_core.tcl` from the kit's device generators in Magic: the WTA's input devices and three winner copies, followers and sense devices in common-centroid arrays with dummies, the input devices' triode degeneration in a row of its own, and the four column memories interleaved about one centre with their hold capacitors. The hold nodes run between vdd shields, and the WTA inputs, the input cascodes' drains and the column lines between vss shields, each drawn to the same length in every column. It is 230.6 um by 587.7 um. `signoff run signoff/rank_core.toml` passes Magic and KLayout DRC, LVS and extraction, and ranks 9.0, 9.5, 10.0 and 10.5 uA at three corners on the extracted netlist (`core_op`). `make layout-plot` draws `doc/rank_core_layout.png` from the GDS.
 
 ![rank_core layout](doc/rank_core_layout.png)
 

@@ -127,10 +127,10 @@ The WTA's sensitivities come from `records/matching.sp` at its operating point (
 | Ranking offset at 18.5 uA | two WTA input devices | `nfet_01v8` 16/2, degenerated | 0.59 mV | 7.83 / 4.70 (16.1 / 9.51 without) | 0.122 / 0.073 |
 | Absolute flag at 5 uA | WTA input against the flag copy | `nfet_01v8` 16/2, degenerated | 0.59 mV | 16.5 / 10.9 | 0.069 / 0.046 |
 | Absolute flag at 5 uA | threshold mirror | `pfet_01v8_lvt` 16/4, 64 um2, on lvt 4/16 | 1.74 mV | 1.90 / 2.13 | 0.026 / 0.026 |
-| Absolute flag at 5 uA | `wta2` inputs | `nfet_01v8` 6/5, 30 um2, degenerated | 0.61 mV | sampled | 0.046 / 0.030 |
+| Absolute flag at 5 uA | `wta2` inputs | `nfet_01v8` 6/2.5, 15 um2, degenerated | 0.87 mV | not run on this pair | 0.046 / 0.030 sampled on the earlier 6/5 pair |
 | Relative flag at 20 and 18.5 uA | the two columns' WTA input devices (the flag copy is common) | `nfet_01v8` 16/2, degenerated | 0.59 mV | 7.39 / 4.28 | 0.124 / 0.072 |
 | Relative flag at 2 uA | threshold mirror | `pfet_01v8_lvt` 16/4, on lvt 4/16 | 1.74 mV | 4.97 / 4.43 | 0.025 / 0.022 |
-| Relative flag at 20 uA | `wta2` inputs | `nfet_01v8` 6/5, degenerated | 0.61 mV | sampled | 0.067 / 0.041 |
+| Relative flag at 20 uA | `wta2` inputs | `nfet_01v8` 6/2.5, degenerated | 0.87 mV | not run on this pair | 0.067 / 0.041 sampled on the earlier 6/5 pair |
 
 Before the change the held output at 20 uA carried 0.26 uA (slow_cold) from the WTA pair and about 0.54 uA from the output mirror's `pfet_01v8_lvt` W 20 L 2 diode and copy (gm/Id 8.7 per volt), and the ranking offset at 18.5 uA was 0.25 uA.
 
@@ -211,7 +211,7 @@ The `model` bench makes the 27 parameters from six block runs (`model/blocks/`) 
 
 ## Layout
 
-`rank_core` is drawn by `layout/rank_core.tcl` in Magic from the kit's device generators: the WTA's input, follower and sense devices in common-centroid arrays with dummies, and the four column memories interleaved about one centre with their hold capacitors. Hold nodes run between vdd shields, WTA inputs and column lines between vss shields, each drawn to the same length in every column. The core measures 230.6 um by 516.7 um and passes Magic and KLayout DRC and LVS in `signoff run signoff/rank_core.toml`. Every channel figure marked extracted above simulates the core as Magic extracts it, with ground and coupling capacitance.
+`rank_core` is drawn by `layout/rank_core.tcl` in Magic from the kit's device generators: the WTA's input, follower and sense devices in common-centroid arrays with dummies, and the four column memories interleaved about one centre with their hold capacitors. Hold nodes run between vdd shields, and WTA inputs, the input cascodes' drains and column lines between vss shields, each drawn to the same length in every column. The core measures 230.6 um by 587.7 um and passes Magic and KLayout DRC and LVS in `signoff run signoff/rank_core.toml`. Every channel figure marked extracted above simulates the core as Magic extracts it, with ground and coupling capacitance.
 
 ![rank_core layout](rank_core_layout.png)
 

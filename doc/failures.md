@@ -95,7 +95,7 @@ With the held flag copies, `flags_mismatch` reads both flags right in 9 of 20 sa
 - The rejection pair's threshold mirrors and `wta2` inputs degenerated for matching: the pair's own trip-point sigma fell from 0.13 to 0.07 uA at 20 uA, slow_cold, and the yield went from 12 of 20 (with the mirror copies) to 9 of 20 with the held copies, which arrive later.
 - `r1en` 125 ns earlier, at the fall of `ckn` in rank 1 (a copy of the deck): 13 of 19 samples.
 
-The row stands in `signoff/pending`. The remaining choices are a faster relative pair (less winner-node capacitance at the same phase margin) and taking `vt1` later.
+- A faster pair (the fix): `wta2` input devices W/L 6/2.5 in place of 6/5, their triode degeneration L 8 in place of L 4 (about 7 kohm at slow_cold), and winner-node capacitors 4 um a side in place of 7.5 um. Less gate area and capacitance on the loop lets a rank-1 copy that beats its partner by 0.5 uA charge the node before `vt1` is registered, and the longer degeneration keeps the loop's crossover low. `flags_mismatch` reads every flag right in 20 of 20 samples at slow_cold and at fast_hot (schematic), `flags` is met at slow_cold on the extracted core, and `wta_loop` gives 66.3, 66.7 and 62.4 deg at slow_cold, tt and fast_hot and 59.5 deg at ff, 1.98 V, -40 C. With 4 um capacitors on the L 4 degeneration the loop had 6.7 deg at that crossing, and with 7.5 um ones 7 of 20 samples settled after `vt1`.
 
 ## Held outputs rising with rank at fast_hot
 
@@ -111,3 +111,8 @@ The fix: `smp` follows ck and `smpd` its delayed copy, so the gate switch leads 
 - Park, guard and the W 1.05 dummy with the old phase order: `output_copy` at fast_hot 0.553 uA, since the hold drift was still there and the worst error changed sign between samples.
 
 At slow_cold the figure is now set by the per-rank sigma at 20 uA (0.14 uA for rank 0 and 0.13 for rank 3, 0.07 to 0.10 for ranks 1 and 2), which was not traced. At fast_hot the memories sample about 0.1 uA above the column current, so that part of the mean comes from the winner copy path upstream of the mirror.
+
+## Near-tie spacing at slow_cold after the matching changes
+
+With the WTA input devices on triode degeneration, `tie_spacing` read d* of 0.0594 uA at slow_cold on the extracted core (commit cc235f9), against 0.05 uA. The degeneration lowers the pair's gain near a tie, so a near tie is still settling when the decisions are registered, and any charge coupled onto an input device's drain passes through its cascode to the WTA input. The fix changes two things at once. The input cascodes are W/L 16/1 in place of 8/0.5, which lifts the input devices' drains nearer saturation and raises the cascodes' own output resistance. In `layout/wta.tcl` the cascode drain nodes `d0` to `d7` run between vss shields like the WTA inputs, so a losing neighbour's falling drain no longer couples into the column beside it. On the extracted core d* reads 0.034 uA at slow_cold (`signoff sim signoff/ermine.toml tie_spacing --corner slow_cold`). Which of the two changes gives how much of the gain was not separated. The core grows from 561.7 to 587.7 um in height and still passes DRC and LVS.
+
