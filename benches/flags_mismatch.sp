@@ -72,6 +72,10 @@ xf1 vt1 vss vss vdd vdd vt1b sky130_fd_sc_hd__inv_2
 .include fixtures/winner_select.sp
 .include fixtures/readout.sp
 
+* Judged on outcomes that read the same at reltol 1e-3 as at 1e-4 (README,
+* Simulation settings).
+.options reltol=1e-3
+
 .control
 set num_threads=1
 * measurements of benches/measure, called by name

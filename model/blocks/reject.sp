@@ -26,9 +26,25 @@ xrej ia0 nr0 nr1 it0 it1 vt0 vt1 vbn vcp vdd 0 reject
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc ia 3u 7u 2n
+
+* COARSE SWEEPS, THEN 2 NA STEPS ABOUT EACH TRIP
+* A 2 nA sweep over the whole 4 uA took most of the model bench's time, so
+* each trip is found at 50 nA first and swept finely over 100 nA around it, on
+* the same 2 nA grid.
+dc ia 3u 7u 50n
+let half = 0.5*v(vdd)[0]
+meas dc trip_abs when v(vt0)=$&half fall=1
+let from = 3u + 2n*floor((trip_abs - 50n - 3u)/2n)
+let to = from + 100n
+dc ia $&from $&to 2n
 wrdata reject_abs.txt v(vt0)
-dc ir0 8u 12u 2n
+
+dc ir0 8u 12u 50n
+let half = 0.5*v(vdd)[0]
+meas dc trip_rel when v(vt1)=$&half fall=1
+let from = 8u + 2n*floor((trip_rel - 50n - 8u)/2n)
+let to = from + 100n
+dc ir0 $&from $&to 2n
 wrdata reject_rel.txt v(vt1)
 .endc
 .end
