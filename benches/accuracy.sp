@@ -28,6 +28,9 @@ vh0 h0_in 0 {vdd}
 
 .include fixtures/testbed.sp
 
+* Compared at both settings (README, Simulation settings).
+.options reltol=1e-3
+
 .control
 set num_threads=1
 * measurements of benches/measure, called by name
