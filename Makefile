@@ -63,6 +63,7 @@ records: build
 	$(SIGNOFF) sim records/records.toml output_copy --corner slow_cold,fast_hot --samples 40 --at high=5,10,15,20 -j 8
 	$(SIGNOFF) sim records/records.toml flags_mismatch --corner slow_cold,fast_hot --samples 40 -j 8
 	$(SIGNOFF) sim records/records.toml matching --corner slow_cold,fast_hot --schematic
+	$(SIGNOFF) sim records/records.toml reject_matching --corner slow_cold,fast_hot --schematic
 	$(SIGNOFF) sim records/records.toml noise --schematic
 	$(SIGNOFF) sim records/records.toml power_blocks
 	python3 records/plot_curves.py

@@ -12,9 +12,9 @@ xm1 d1 vcg s1 vss sky130_fd_pr__nfet_01v8 w=6 l=2.5 ad=1.74 as=1.74 pd=12.58 ps=
 
 * DEGENERATION
 * Triode devices with their gates at vdd, as under the main WTA's inputs. The
-* 140 mV they drop at 20 uA divides the pair's offset at the relative compare
+* 120 mV they drop at 20 uA divides the pair's offset at the relative compare
 * and lowers the loop's crossover, and raises the winner node by as much.
-xr0 s0 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 7 kohm at slow_cold, 1 V overdrive
+xr0 s0 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5.6 to 5.9 kohm at slow_cold
 xr1 s1 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUT CASCODES

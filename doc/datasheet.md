@@ -117,7 +117,7 @@ At commit cc235f9 `signoff run signoff/rank_core.toml` gave SIGNOFF PASS on the 
 
 The kit models mismatch as a threshold shift of sigma A/sqrt(W L) a device, so a matched pair moves a current I by I S sqrt(2) sigma(Vt), where S is the current's sensitivity to a threshold shift (gm/Id for a plain device, gm/(Id (1 + (gm + gmb) R)) over a degeneration R). The column memories and the output memories sample and hold with the same transistor, so their own thresholds cancel. The matched pairs that remain are the WTA's input devices against each other and against their winner copies, the threshold mirrors and the `wta2` input pairs. Each WTA input device and winner copy (`nfet_01v8` W 16 L 2) sits on an `nfet_01v8` W 4 L 4 in triode with its gate at vdd (2.8 to 3.0 kohm at slow_cold, 4.4 to 4.7 kohm at fast_hot).
 
-The WTA's sensitivities come from `records/matching.sp` at its operating point (`signoff sim records/records.toml matching --corner slow_cold,fast_hot --schematic`, commit of this section); the `reject` figures from the threshold mirror's 1 mV gate-step probe and from sampled trip points of the pair alone, both schematic.
+The WTA's sensitivities come from `records/matching.sp` at its operating point (`signoff sim records/records.toml matching --corner slow_cold,fast_hot --schematic`, commit of this section); the threshold mirrors' figures from a 1 mV gate-step probe, and the `wta2` figures from `records/reject_matching.sp` with each pair at its trip point (`signoff sim records/records.toml reject_matching --corner slow_cold,fast_hot --schematic`), all schematic.
 
 | Figure | Pair | Device, W/L, area | sigma(Vt) | S at slow_cold / fast_hot (1/V) | Share (sigma, uA) slow_cold / fast_hot |
 |---|---|---|---|---|---|
@@ -127,10 +127,10 @@ The WTA's sensitivities come from `records/matching.sp` at its operating point (
 | Ranking offset at 18.5 uA | two WTA input devices | `nfet_01v8` 16/2, degenerated | 0.59 mV | 7.83 / 4.70 (16.1 / 9.51 without) | 0.122 / 0.073 |
 | Absolute flag at 5 uA | WTA input against the flag copy | `nfet_01v8` 16/2, degenerated | 0.59 mV | 16.5 / 10.9 | 0.069 / 0.046 |
 | Absolute flag at 5 uA | threshold mirror | `pfet_01v8_lvt` 16/4, 64 um2, on lvt 4/16 | 1.74 mV | 1.90 / 2.13 | 0.026 / 0.026 |
-| Absolute flag at 5 uA | `wta2` inputs | `nfet_01v8` 6/2.5, 15 um2, degenerated | 0.87 mV | not run on this pair | 0.046 / 0.030 sampled on the earlier 6/5 pair |
+| Absolute flag at 5 uA | `wta2` inputs | `nfet_01v8` 6/2.5, 15 um2, on 5.6 / 8.9 kohm | 0.87 mV | 10.5 / 7.19 (16.5 / 11.9 without degeneration) | 0.064 / 0.044 |
 | Relative flag at 20 and 18.5 uA | the two columns' WTA input devices (the flag copy is common) | `nfet_01v8` 16/2, degenerated | 0.59 mV | 7.39 / 4.28 | 0.124 / 0.072 |
 | Relative flag at 2 uA | threshold mirror | `pfet_01v8_lvt` 16/4, on lvt 4/16 | 1.74 mV | 4.97 / 4.43 | 0.025 / 0.022 |
-| Relative flag at 20 uA | `wta2` inputs | `nfet_01v8` 6/2.5, degenerated | 0.87 mV | not run on this pair | 0.067 / 0.041 sampled on the earlier 6/5 pair |
+| Relative flag at 20 uA | `wta2` inputs | `nfet_01v8` 6/2.5, on 5.9 / 9.4 kohm | 0.87 mV | 3.77 / 2.29 (8.28 / 4.89 without) | 0.092 / 0.056 |
 
 Before the change the held output at 20 uA carried 0.26 uA (slow_cold) from the WTA pair and about 0.54 uA from the output mirror's `pfet_01v8_lvt` W 20 L 2 diode and copy (gm/Id 8.7 per volt), and the ranking offset at 18.5 uA was 0.25 uA.
 

@@ -95,7 +95,7 @@ With the held flag copies, `flags_mismatch` reads both flags right in 9 of 20 sa
 - The rejection pair's threshold mirrors and `wta2` inputs degenerated for matching: the pair's own trip-point sigma fell from 0.13 to 0.07 uA at 20 uA, slow_cold, and the yield went from 12 of 20 (with the mirror copies) to 9 of 20 with the held copies, which arrive later.
 - `r1en` 125 ns earlier, at the fall of `ckn` in rank 1 (a copy of the deck): 13 of 19 samples.
 
-- A faster pair (the fix): `wta2` input devices W/L 6/2.5 in place of 6/5, their triode degeneration L 8 in place of L 4 (about 7 kohm at slow_cold), and winner-node capacitors 4 um a side in place of 7.5 um. Less gate area and capacitance on the loop lets a rank-1 copy that beats its partner by 0.5 uA charge the node before `vt1` is registered, and the longer degeneration keeps the loop's crossover low. `flags_mismatch` reads every flag right in 20 of 20 samples at slow_cold and at fast_hot (schematic), `flags` is met at slow_cold on the extracted core, and `wta_loop` gives 66.3, 66.7 and 62.4 deg at slow_cold, tt and fast_hot and 59.5 deg at ff, 1.98 V, -40 C. With 4 um capacitors on the L 4 degeneration the loop had 6.7 deg at that crossing, and with 7.5 um ones 7 of 20 samples settled after `vt1`.
+- A faster pair (the fix): `wta2` input devices W/L 6/2.5 in place of 6/5, their triode degeneration L 8 in place of L 4 (5.6 to 5.9 kohm at slow_cold), and winner-node capacitors 4 um a side in place of 7.5 um. Less gate area and capacitance on the loop lets a rank-1 copy that beats its partner by 0.5 uA charge the node before `vt1` is registered, and the longer degeneration keeps the loop's crossover low. `flags_mismatch` reads every flag right in 20 of 20 samples at slow_cold and at fast_hot (schematic), `flags` is met at slow_cold on the extracted core, and `wta_loop` gives 66.3, 66.7 and 62.4 deg at slow_cold, tt and fast_hot and 59.5 deg at ff, 1.98 V, -40 C. With 4 um capacitors on the L 4 degeneration the loop had 6.7 deg at that crossing, and with 7.5 um ones 7 of 20 samples settled after `vt1`.
 
 ## Held outputs rising with rank at fast_hot
 
