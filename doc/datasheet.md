@@ -223,4 +223,4 @@ The `model` bench makes the 27 parameters from six block runs (`model/blocks/`) 
 - The held-current noise is an estimate from `.noise` at the sampling operating point; no transient noise was simulated, and the output mirror's own sample was not analysed.
 - The model was compared with the transistors at tt only, on the `accuracy` frames; the `channel` frames were last compared at commit 393cbd1 (codes and `valid` bits agreed in every frame).
 - The sequencer's timing comes from the flow's own extraction at both corners, not from a separate sign-off timing run.
-- Mismatch was sampled only in `rank_op` (40 samples at slow_cold); every other row ran on nominal devices.
+- Mismatch is sampled in `rank_op`, `output_copy` and `flags_mismatch` (the rows on mismatch and the records); every other row, the whole channel with its sequencer included, runs on nominal devices. `outmirror` and `reject` run from their schematics, so their mismatch is that of the kit's model and not of a drawn layout.
