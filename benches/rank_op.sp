@@ -107,7 +107,8 @@ setcs sourcepath = ( $ROOT/benches/measure )
 save vdd dhia0 dhia1 dhia2 dhia3 dhib0 dhib1 dhib2 dhib3
 + i(vsa0) i(vsa1) i(vsa2) i(vsa3) i(vsb0) i(vsb1) i(vsb2) i(vsb3)
 + @m.xdeca.xr.msky130_fd_pr__nfet_01v8[id] @m.xdecb.xr.msky130_fd_pr__nfet_01v8[id]
-tran 2n 2.65u
+* steps of at most 5 ns on a 1 ns output grid (README, Simulation settings)
+tran 1n 2.65u 0 5n
 
 * The verdict starts failed and is set only when all 32 columns are read:
 * the replica, the level and the sense current at each.
