@@ -70,7 +70,7 @@ def main():
     axes.set_ylim(bottom=0)
     axes.set_xlabel("input (uA)")
     axes.set_ylabel("3 sigma of held output (uA)")
-    axes.set_title("Held outputs under mismatch, 40 samples, extracted rank_core (records output_copy)",
+    axes.set_title("Held outputs under mismatch, 40 samples, schematic (records output_copy)",
                    fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)

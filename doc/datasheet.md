@@ -134,28 +134,37 @@ The WTA's sensitivities come from `records/matching.sp` at its operating point (
 
 Before the change the held output at 20 uA carried 0.26 uA (slow_cold) from the WTA pair and about 0.54 uA from the output mirror's `pfet_01v8_lvt` W 20 L 2 diode and copy (gm/Id 8.7 per volt), and the ranking offset at 18.5 uA was 0.25 uA.
 
-Sampled, with 20 fixed-seed samples of the benches that carry the project's rows (schematic: `output_copy` and `flags_mismatch` drive the output mirror and the rejection pair through a winner selection of the WTA's own devices, `benches/fixtures/winner_select.sp`):
+Sampled with fixed seeds (schematic: `output_copy` and `flags_mismatch` drive the output mirror and the rejection pair through a winner selection of the WTA's own devices, `benches/fixtures/winner_select.sp`; `rank_op` runs two extracted cores). The 20-sample figures are the rows of the final CI run at commit cc317b4 listed under Results; the 40-sample figures come from `make records` at commit 0ab0999, the same circuit.
 
 | Figure | slow_cold | fast_hot | Run |
 |---|---|---|---|
-| sigma of a held output at 20 uA, each rank | 0.099 to 0.126 uA | 0.076 to 0.107 uA | `signoff sim signoff/ermine.toml output_copy --samples 20` |
-| sigma of a held output at 2 uA, each rank | 0.024 to 0.042 uA | 0.019 to 0.042 uA | same |
-| row `output_copy_mismatch` (mean less and plus 3 sigma of the worst of eight outputs) | -0.48 to 0.55 uA | -0.37 to 0.63 uA | same |
-| both flags right at the four 0.5 uA cases | 0.45 | 1.00 | `signoff sim signoff/ermine.toml flags_mismatch --samples 20` |
+| sigma of a held output at 20 uA, each rank | 0.102 to 0.152 uA | 0.081 to 0.112 uA | records `output_copy`, 40 samples |
+| sigma of a held output at 2 uA, each rank | 0.032 to 0.043 uA | 0.022 to 0.030 uA | same |
+| row `output_copy_mismatch` (mean less and plus 3 sigma of the worst of eight outputs) | -0.51 to 0.55 uA (40 samples) | see Results | same, and the row in CI with 20 samples |
+| both flags right at the four 0.5 uA cases | 0.925 (40 samples), 1.00 (20 samples) | 1.00 (40 and 20 samples) | records `flags_mismatch`, and the row in CI |
+| four inputs 18.5 to 20.0 uA ranked | 1.00 (40 samples, 0.5 uA apart), 0.875 (0.25 uA apart) | not run | records `yield_op` |
 
-The held outputs now sit near the computed shares (0.124 and 0.072 uA at 20 uA). Before the change the review sampled sigma 0.50 and 0.33 uA at 20 uA on the same corners. The flags are right in every sample at fast_hot; at slow_cold the relative compare of 20 against 18.5 uA is still settling when `vt1` is registered (442 ns after `r1en` on nominal devices, against 500 ns), so a sample whose copies narrow the 0.5 uA margin reads it wrong. That row stands in `signoff/pending`.
+The held outputs sit near the computed shares (0.124 and 0.072 uA at 20 uA), with rank 0 the widest. Before the matching changes the review sampled sigma 0.50 and 0.33 uA at 20 uA on the same corners, 4 of 20 flag samples right at slow_cold, and 32 of 40 rankings right at 18.5 uA. The three flag misses of the 40-sample run (seeds 24, 31 and 35 at slow_cold) are the relative compare of 20 against 18.5 uA, and in each the pair decides right but late. Mismatch narrows the pair's overdrive to a small part of its 0.5 uA margin, and the pair then resolves slowly: in a copy of the deck run on to 3.5 us, the relative node of the worst sample crosses zero about 330 ns after `vt1` is registered (`doc/failures.md`).
 
 ## Curves
 
-The curves come from `make records`, which runs `records/records.toml` (the channel configuration with the records' own benches) and draws the plots with `records/plot_curves.py`. The two below were run at commit d406d05, before the matching changes, with `rank_core` extracted; `make records` now also draws the held-output sigma and the flag yield, and none of the three has been run on the present design.
+The curves come from `make records` at commit 0ab0999, which runs `records/records.toml` (the channel configuration with the records' own benches) and draws the plots with `records/plot_curves.py`. That run stopped after `flags_mismatch`, whose 40-sample yield at slow_cold missed its line, so the noise, matching and supply-by-block records below are from the earlier runs they name.
 
 ![Ranked output error against input](error_vs_input.png)
 
-The ranked output error over 2 to 20 uA in 0.5 uA steps (bench `error_sweep`, ten frames with h = 4 through the whole channel and the sequencer) stays within 0.035 uA at tt, 0.134 uA at slow_cold and 0.186 uA at fast_hot, against the 0.6 uA line.
+The ranked output error over 2 to 20 uA in 0.5 uA steps (bench `error_sweep`, ten frames with h = 4 through the whole channel and the sequencer, `rank_core` extracted) stays within 0.032 uA at tt, 0.112 uA at slow_cold and 0.153 uA at fast_hot, against the 0.6 uA line.
 
 ![Ranking yield against input level](yield_vs_level.png)
 
-The ranking yield of four inputs 0.5 uA apart over 40 fixed-seed mismatch samples at slow_cold (bench `yield_op`, the `rank_op` deck with its lowest input at 2, 5, 10, 15 and 18.5 uA) is 1.00 at 2 and 5 uA, 0.95 at 10 uA, 0.875 at 15 uA and 0.75 at 18.5 uA. The specification's row is set at 9.0 to 10.5 uA. The yield falls at the top of the range, where a 0.5 uA step is a smaller share of the input; which mismatch source dominates there was not analysed.
+The ranking yield of four inputs over 40 fixed-seed mismatch samples at slow_cold (bench `yield_op`, the `rank_op` deck with its lowest input at 2, 5, 10, 15 and 18.5 uA, `rank_core` extracted) is 1.00 at every level with the inputs 0.5 uA apart. With them 0.25 uA apart it is 1.00 at 2 and 5 uA, 0.95 at 10 uA and 0.875 at 15 and 18.5 uA. Before the matching changes the 0.5 uA curve fell to 0.875 at 15 uA and 0.75 at 18.5 uA.
+
+![Held-output sigma against input](held_sigma_vs_input.png)
+
+Three sigma of the held outputs, pooled over the four ranks (bench `output_copy` with its high level at 5 to 20 uA and its low level at 2 uA, 40 samples, schematic), grows from 0.111 uA at 2 uA to 0.345 uA at 20 uA at slow_cold, and from 0.075 to 0.274 uA at fast_hot.
+
+![Flag yield](flag_yield.png)
+
+Both flags are right at the four 0.5 uA cases in 37 of 40 samples at slow_cold and 40 of 40 at fast_hot (bench `flags_mismatch`, schematic).
 
 ## Near ties
 

@@ -116,3 +116,9 @@ At slow_cold the figure is now set by the per-rank sigma at 20 uA (0.14 uA for r
 
 With the WTA input devices on triode degeneration, `tie_spacing` read d* of 0.0594 uA at slow_cold on the extracted core (commit cc235f9), against 0.05 uA. The degeneration lowers the pair's gain near a tie, so a near tie is still settling when the decisions are registered, and any charge coupled onto an input device's drain passes through its cascode to the WTA input. The fix changes two things at once. The input cascodes are W/L 16/1 in place of 8/0.5, which lifts the input devices' drains nearer saturation and raises the cascodes' own output resistance. In `layout/wta.tcl` the cascode drain nodes `d0` to `d7` run between vss shields like the WTA inputs, so a losing neighbour's falling drain no longer couples into the column beside it. On the extracted core d* reads 0.034 uA at slow_cold (`signoff sim signoff/ermine.toml tie_spacing --corner slow_cold`). Which of the two changes gives how much of the gain was not separated. The core grows from 561.7 to 587.7 um in height and still passes DRC and LVS.
 
+
+## Relative flag late at small overdrive (40 samples)
+
+With the faster rejection pair, `flags_mismatch` reads every flag right in 20 of 20 samples at both corners, but the 40-sample record (`make records` at commit 0ab0999) reads 37 of 40 at slow_cold. All three misses (seeds 24, 31 and 35) are the relative flag of 20 against 18.5 uA, and none is a wrong decision. In a copy of each deck with the transient run on to 3.5 us, the relative node reads -0.235, -0.263 and -0.026 V when `vt1` is registered at 1.72 us, and +0.48, +0.45 and +0.73 V at 3.5 us. The two worst cross zero about 330 ns late. Mismatch leaves the pair a small part of its 0.5 uA margin, and a current-mode pair without regeneration resolves more slowly the smaller its overdrive.
+
+This is the fourth attempt on the flags under mismatch, and the 40-sample yield stays below 0.95. The remaining choices are a regenerative latch behind each `wta2`, strobed just before `vt1` is registered, or taking `vt1` a cycle later, at the cost of one cycle in a frame with h = 2.
