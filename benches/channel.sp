@@ -41,7 +41,7 @@ set num_threads=1
 setcs sourcepath = ( $ROOT/benches/measure )
 save vdd clk done code0_1 code0_0 code1_1 code1_0 code2_1 code2_0 code3_1 code3_0
 + valid0 valid1 valid2 valid3 dhi0 dhi1 i(vr0) i(vr1) i(vr2) i(vr3)
-tran 5n 19.1u
+tran 5n 19.1u 0 10n
 
 * expected codes and valid bits, one row a frame
 let expected_code = vector(24)

@@ -45,7 +45,7 @@ set num_threads=1
 setcs sourcepath = ( $ROOT/benches/measure )
 save vdd code0_1 code0_0 code1_1 code1_0 code2_1 code2_0 code3_1 code3_0
 + valid0 valid1 valid2 valid3
-tran 5n 21.9u
+tran 5n 21.9u 0 10n
 let half = 0.5*v(vdd)[0]
 
 * FRAMES THROUGH THE CHANNEL
