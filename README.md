@@ -67,4 +67,4 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make records` | runs the records too long for CI (`records/records.toml`) and draws the datasheet's curves |
 | `make crossings` | runs the crossed corners of `doc/crossings.md` |
 
-CI runs `.ci/run`, which installs what it needs and calls `make test`.
+CI runs `.ci/run`, which installs what it needs and calls `make test`. On the 8-core design machine it took 19.5 minutes and 141 core-minutes (user plus sys) from a clean clone at commit 3488dd8; an earlier run of the same benches at commit cc317b4, with 5 ns steps in `tie` and `channel`, took 27.0 minutes and 184 core-minutes.

@@ -71,7 +71,7 @@ The chosen column is the lowest-numbered one with `dhi` high, or if there is non
 
 ## Results
 
-Every row below was run at commit cc317b4 by `.ci/run` from a clean clone (`signoff run` on `signoff/ermine.toml` and `signoff/rank_core.toml`), and both configurations ended in SIGNOFF PASS. The netlist column says what was simulated: "extracted core" means `rank_core` as Magic extracts it from the drawn layout (capacitance to ground and coupling) with every other cell from its schematic; "schematic" means a block bench that runs its cells alone from the schematic, with the drawn core's wiring as estimated loads where it applies. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 105 C, passives low). Rows of 0/1 figures read 1 when met. The first fourteen rows are the specification's, the rest are the design's own budget lines.
+Every row below was run at commit 3488dd8 by `.ci/run` from a clean clone (the run at commit cc317b4 gave the same figures) (`signoff run` on `signoff/ermine.toml` and `signoff/rank_core.toml`), and both configurations ended in SIGNOFF PASS. The netlist column says what was simulated: "extracted core" means `rank_core` as Magic extracts it from the drawn layout (capacitance to ground and coupling) with every other cell from its schematic; "schematic" means a block bench that runs its cells alone from the schematic, with the drawn core's wiring as estimated loads where it applies. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 105 C, passives low). Rows of 0/1 figures read 1 when met. The first fourteen rows are the specification's, the rest are the design's own budget lines.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
@@ -135,7 +135,7 @@ The WTA's sensitivities come from `records/matching.sp` at its operating point (
 
 Before the change the held output at 20 uA carried 0.26 uA (slow_cold) from the WTA pair and about 0.54 uA from the output mirror's `pfet_01v8_lvt` W 20 L 2 diode and copy (gm/Id 8.7 per volt), and the ranking offset at 18.5 uA was 0.25 uA.
 
-Sampled with fixed seeds (schematic: `output_copy` and `flags_mismatch` drive the output mirror and the rejection pair through a winner selection of the WTA's own devices, `benches/fixtures/winner_select.sp`; `rank_op` runs two extracted cores). The 20-sample figures are the rows of the final CI run at commit cc317b4 listed under Results; the 40-sample figures come from `make records` at commit 0ab0999, the same circuit.
+Sampled with fixed seeds (schematic: `output_copy` and `flags_mismatch` drive the output mirror and the rejection pair through a winner selection of the WTA's own devices, `benches/fixtures/winner_select.sp`; `rank_op` runs two extracted cores). The 20-sample figures are the rows of the CI run at commit 3488dd8 listed under Results; the 40-sample figures come from `make records` at commit 0ab0999, the same circuit.
 
 | Figure | slow_cold | fast_hot | Run |
 |---|---|---|---|
