@@ -240,9 +240,12 @@ that is not built yet is listed in ``signoff/pending``.
        devices, and the threshold mirrors and ``wta2`` pairs were never sampled.
      - high
      - Flag copies from the switched-current memories; threshold mirrors lvt W 16 L 4 on lvt triode degeneration;
-       ``wta2`` inputs on triode degeneration. The held flag copies reach the pair only once rank 0 holds, so the
+       ``wta2`` inputs W/L 6/2.5 on L 8 triode degeneration with 4 um winner-node capacitors, so that the relative
+       compare settles before ``vt1``. The held flag copies reach the pair only once rank 0 holds, so the
        sequencer takes ``vt0`` one cycle after the end of rank 0.
-     - row ``flags_mismatch`` (20 samples at slow_cold and fast_hot); ``flags`` at every corner
+     - row ``flags_mismatch`` (20 samples at slow_cold and fast_hot); ``flags`` at every corner;
+       ``records/reject_matching.sp``; ``make records`` (40 samples: 37 of 40 at slow_cold, the three misses
+       late relative decisions, in ``doc/failures.md``)
    * - D3
      - Ranking at the top of the range: 32 of 40 at 18.5 uA with 0.5 uA spacing. A run with mismatch on one group
        of devices at a time showed the WTA input devices alone giving the whole loss (0.80 yield); the sense

@@ -29,21 +29,21 @@ set wr_vecnames
 
 * COARSE SWEEPS, THEN 2 NA STEPS ABOUT EACH TRIP
 * A 2 nA sweep over the whole 4 uA took most of the model bench's time, so
-* each trip is found at 50 nA first and swept finely over 100 nA around it, on
+* each trip is found at 50 nA first and swept finely over 120 nA around it, on
 * the same 2 nA grid.
 dc ia 3u 7u 50n
 let half = 0.5*v(vdd)[0]
 meas dc trip_abs when v(vt0)=$&half fall=1
-let from = 3u + 2n*floor((trip_abs - 50n - 3u)/2n)
-let to = from + 100n
+let from = 3u + 2n*floor((trip_abs - 60n - 3u)/2n)
+let to = from + 120n
 dc ia $&from $&to 2n
 wrdata reject_abs.txt v(vt0)
 
 dc ir0 8u 12u 50n
 let half = 0.5*v(vdd)[0]
 meas dc trip_rel when v(vt1)=$&half fall=1
-let from = 8u + 2n*floor((trip_rel - 50n - 8u)/2n)
-let to = from + 100n
+let from = 8u + 2n*floor((trip_rel - 60n - 8u)/2n)
+let to = from + 120n
 dc ir0 $&from $&to 2n
 wrdata reject_rel.txt v(vt1)
 .endc

@@ -118,7 +118,7 @@ In the same run `signoff run signoff/rank_core.toml` passed Magic and KLayout DR
 
 The kit models mismatch as a threshold shift of sigma A/sqrt(W L) a device, so a matched pair moves a current I by I S sqrt(2) sigma(Vt), where S is the current's sensitivity to a threshold shift (gm/Id for a plain device, gm/(Id (1 + (gm + gmb) R)) over a degeneration R). The column memories and the output memories sample and hold with the same transistor, so their own thresholds cancel. The matched pairs that remain are the WTA's input devices against each other and against their winner copies, the threshold mirrors and the `wta2` input pairs. Each WTA input device and winner copy (`nfet_01v8` W 16 L 2) sits on an `nfet_01v8` W 4 L 4 in triode with its gate at vdd (2.8 to 3.0 kohm at slow_cold, 4.4 to 4.7 kohm at fast_hot).
 
-The WTA's sensitivities come from `records/matching.sp` at its operating point (`signoff sim records/records.toml matching --corner slow_cold,fast_hot --schematic`, commit of this section); the threshold mirrors' figures from a 1 mV gate-step probe, and the `wta2` figures from `records/reject_matching.sp` with each pair at its trip point (`signoff sim records/records.toml reject_matching --corner slow_cold,fast_hot --schematic`), all schematic.
+The WTA's sensitivities come from `records/matching.sp` at its operating point (`signoff sim records/records.toml matching --corner slow_cold,fast_hot --schematic`, commit ee63632, before the input cascodes went to W/L 16/1, and not rerun since); the threshold mirrors' figures from a 1 mV gate-step probe, and the `wta2` figures from `records/reject_matching.sp` with each pair at its trip point (`signoff sim records/records.toml reject_matching --corner slow_cold,fast_hot --schematic`), all schematic.
 
 | Figure | Pair | Device, W/L, area | sigma(Vt) | S at slow_cold / fast_hot (1/V) | Share (sigma, uA) slow_cold / fast_hot |
 |---|---|---|---|---|---|
