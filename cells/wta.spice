@@ -60,13 +60,17 @@ xbc vcc vcc ya vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58
 xbn vcc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one bias unit, 5 uA
 
 * FLOOR CELL
-* about 1.3 uA, so a frame of dark columns is won here and no column node rises
+* About 0.55 uA, so a frame of dark columns is won here and no column node
+* rises. While the memories sample, every column node falls toward ground and
+* must overtake the floor after smpd falls. At 1.1 uA four 2 uA columns in a tie
+* passed it only after the rank-0 hold at slow_cold, so the diode is two units
+* and the floor half the bias branch.
 xm4 d4 vcg r4 vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xr4 r4 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk4 floor vcn d4 vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xf4 vdd floor vcs vss sky130_fd_pr__nfet_03v3_nvt w=48 l=0.55 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xn4 fgate vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one fifth of the bias unit
-xp4 fgate fgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp4 fgate fgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xq4 floor fgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WINNER COPIES

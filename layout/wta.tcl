@@ -498,7 +498,7 @@ proc draw_wta {x y} {
     foreach units [wta::centroid $halves] r {0 1 2 3} {
         set segments [list [list $pmos 2.5 0.5 vdd vdd [concat [list $pdummy] $units [list $pdummy]]]]
         if {$r == 3} {
-            lappend segments [list $pmos 1 2 vdd vdd {{fgate fgate} {fgate floor}}]
+            lappend segments [list $pmos 1 2 vdd vdd {{fgate fgate} {fgate fgate} {fgate floor}}]
         }
         set top [wta::row $segments $left [expr {$top + 300}]]
     }
