@@ -299,6 +299,12 @@ that is not built yet is listed in ``signoff/pending``.
      - low
      - Partly: the output-mirror block run now takes the WTA's winner copies; ``decide`` and ``reject`` are not changed yet.
      - ``signoff/pending`` (model_block_sources)
+   * - E1
+     - Four 2 uA columns tied after a full-scale frame lose rank 0 at slow_cold: their nodes pass the floor only
+       after the hold.
+     - high
+     - Floor current halved to about 0.55 uA.
+     - rows ``bottom_tie_function`` and ``bottom_tie_accuracy``
 
 A second reading of the plan raised five cases that the table already holds: a near tie setting two exclusions in
 one ``ckn`` (R14), a lit unselected pixel feeding the column line (R15), wrong codes at 0.5 uA spacing passing every

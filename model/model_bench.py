@@ -146,7 +146,9 @@ def core_parameters(run_dir):
     params["droop_ua_per_us"] = max(drift, key=abs)
 
     # floor cell, every column excluded
-    floors = [current_ua(name, f"i(vi{name})", 4.6e-6) for name in "ab"]
+    # The floor node climbs from ground after the last exclusion and wins in
+    # about 0.7 us at slow_cold, so it is read 1.375 us after it.
+    floors = [current_ua(name, f"i(vi{name})", 5.6e-6) for name in "ab"]
     params["floor_ua"] = sum(floors) / len(floors)
 
     # re-resolution after each exclusion of set a

@@ -37,7 +37,7 @@ xlar1 ra1 half 0 readout
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 4.65u
+tran 2n 5.65u
 wrdata core_a.txt i(via) v(cola0) v(cola3)
 .endc
 .end

@@ -37,7 +37,7 @@ xlbr1 rb1 half 0 readout
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 4.65u
+tran 2n 5.65u
 wrdata core_b.txt i(vib) v(colb0) v(colb3)
 .endc
 .end

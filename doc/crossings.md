@@ -123,3 +123,13 @@ signoff sim crossings/crossings.toml accuracy --corner ff_passives_high -j 1 --o
 | `ff_passives_high` | 0.537 | 0.250 |
 
 At `ff_passives_high` the extracted core reads every 2 uA output 0.51 to 0.54 uA high and the 3 uA output 0.46 uA high, while the 20 uA outputs stay within 0.16 uA. The row still holds there, with 0.063 uA left. No other crossing was run on the extracted core. Both runs predate the shielded hold nodes and the cascoded sense copies of the present layout.
+
+## Ties at the bottom of the range
+
+`bottom_tie` (four-way and near ties at 2 uA after a full-scale frame and after a lone top) was run once at `ss_passives_low` with `rank_core` extracted, on the design with the halved floor current (commit 8c9cb37), by
+
+```
+signoff sim crossings/crossings.toml bottom_tie --corner ss_passives_low --out build/crossings/bottom_tie/ss_passives_low
+```
+
+Both rows are met there: `bottom_tie_function` reads 1 and `bottom_tie_accuracy` 0.127 uA (rank 0 of a 2 uA four-way tie holds 2.037 uA). In a copy of the deck that also wrote the decisions, every tied column's `dlo` rose 141 to 145 ns before the rank-0 hold.

@@ -122,3 +122,11 @@ With the WTA input devices on triode degeneration, `tie_spacing` read d* of 0.05
 With the faster rejection pair, `flags_mismatch` reads every flag right in 20 of 20 samples at both corners, but the 40-sample record (`make records` at commit 0ab0999) reads 37 of 40 at slow_cold. All three misses (seeds 24, 31 and 35) are the relative flag of 20 against 18.5 uA, and none is a wrong decision. In a copy of each deck with the transient run on to 3.5 us, the relative node reads -0.235, -0.263 and -0.026 V when `vt1` is registered at 1.72 us, and +0.48, +0.45 and +0.73 V at 3.5 us. The two worst cross zero about 330 ns late. Mismatch leaves the pair a small part of its 0.5 uA margin, and a current-mode pair without regeneration resolves more slowly the smaller its overdrive.
 
 This is the fourth attempt on the flags under mismatch, and the 40-sample yield stays below 0.95. The remaining choices are a regenerative latch behind each `wta2`, strobed just before `vt1` is registered, or taking `vt1` a cycle later, at the cost of one cycle in a frame with h = 2.
+
+## Rank 0 lost in a tie at the bottom of the range
+
+A frame of four 2 uA columns after a frame of four 20 uA columns, h = 4, ended at slow_cold with `valid` 0111 on the extracted core: rank 0 captured nothing and held 1.146 uA, the floor cell's current, and column 3 was never reported. 2.1, 2.0, 2.0, 2.0 uA was led by column 3 with 1.34 uA. No whole-channel bench had a frame whose largest columns all sat near 2 uA, so `bottom_tie` was added with these frames.
+
+While `smpd` is high the memory outputs are off, so every column's WTA input falls toward ground, while the floor node keeps the win. Once `smpd` falls each column node climbs with its own current less the input device's, which the floor sets (1.09 uA at slow_cold), so a 2 uA column climbs on 0.9 uA. The four tied columns passed the floor 417 to 423 ns after the fall of `smpd`, and the rank-0 decisions and output are taken 374 ns after it.
+
+The fix halves the floor current to about 0.55 uA: the floor's bias diode is two units in place of one, in the schematic and in `layout/wta.tcl`. The columns then climb on about 1.5 uA toward a slightly lower floor node. On the extracted core at slow_cold every tied column's `dlo` now rises 108 to 113 ns before the rank-0 hold, and `bottom_tie` is met at tt, slow_cold and fast_hot and at ss, 1.62 V, -40 C with passives low. On the schematic at slow_cold, a quarter of the old floor (a diode of four units) gave the tied columns only 26 ns more than half, so half was kept.
