@@ -175,7 +175,7 @@ Two columns closer than d* both pass the high threshold at the edge that raises 
 
 ## Inputs below 2 uA
 
-The WTA has a fifth cell fed by a floor current, so that a rank whose columns are all dark wins nothing and its `valid` bit stays low. The floor node sits near ground while a column wins, and after the last lit column is excluded it climbs on the floor current alone, so the floor wins again only 0.45 to 0.7 us later (the model's block runs) and a dark rank's output holds at most the floor's current. A column below the floor current is outside the 2 to 20 uA range. Near the floor it competes with the floor cell, so such a column can be reported as a ranked winner, and its output then carries the floor's current, not its own (the design review, C7, found a 1.0 uA column reported so at fast_hot on the first cut, with a floor twice the present one). The floor current, as the `model_sweep` bench reads it from the block runs at commit 5b1c2a0, is 0.573 uA at tt, 0.553 uA at slow_cold and 0.612 uA at fast_hot.
+The WTA has a fifth cell fed by a floor current, so that a rank whose columns are all dark wins nothing and its `valid` bit stays low. The floor node sits near ground while a column wins, and after the last lit column is excluded it climbs on the floor current alone, so the floor wins again only 0.45 to 0.7 us later (the model's block runs) and a dark rank's output holds at most the floor's current. A column below the floor current is outside the 2 to 20 uA range. Near the floor it competes with the floor cell, so such a column can be reported as a ranked winner, and its output then carries the floor's current, not its own (the design review, C7, found a 1.0 uA column reported so at fast_hot on the first cut, with a floor twice the present one). The floor current, as the `model_sweep` bench reads it from the block runs at commit 17071bd, is 0.573 uA at tt, 0.553 uA at slow_cold and 0.612 uA at fast_hot.
 
 ## Held-current noise
 
