@@ -23,7 +23,7 @@ MISMATCH_CORNERS = ["slow_cold", "fast_hot"]
 
 # PLOTS
 
-def main():
+def error_curve():
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner, marker in zip(CORNERS, ["o", "s", "^"]):
         points = sweep_errors(corner)
@@ -41,6 +41,8 @@ def main():
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "error_vs_input.png"))
 
+
+def yield_curve():
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     levels = [float(level) for level in LEVELS]
     for spacing, marker in [("0.5", "o"), ("0.25", "s")]:
@@ -59,6 +61,8 @@ def main():
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "yield_vs_level.png"))
 
+
+def held_curve():
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     levels = [float(level) for level in HELD_LEVELS]
     for corner, marker in zip(MISMATCH_CORNERS, ["s", "^"]):
@@ -77,6 +81,8 @@ def main():
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "held_sigma_vs_input.png"))
 
+
+def flag_curve():
     figure, axes = plt.subplots(figsize=(4, 2.6), dpi=100)
     yields = [flag_yield(corner) for corner in MISMATCH_CORNERS]
     for corner, value in zip(MISMATCH_CORNERS, yields):
@@ -88,12 +94,24 @@ def main():
     axes.set_title("Flag yield, 40 samples (records flags_mismatch)", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "flag_yield.png"))
+
+
+CURVES = {"error": error_curve, "yield": yield_curve, "held": held_curve, "flags": flag_curve}
+
+
+def main(names):
+    """Draw the named curves, every curve when none is named."""
+    for name in names:
+        if name not in CURVES:
+            raise MeasureError(f"no curve named {name}; choose from {', '.join(CURVES)}")
+    for name in names or list(CURVES):
+        CURVES[name]()
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (MeasureError, OSError) as error:
         print(f"plot failed: {error}", file=sys.stderr)
         sys.exit(1)
