@@ -151,11 +151,11 @@ The held outputs sit near the computed shares (0.124 and 0.072 uA at 20 uA), wit
 
 ## Curves
 
-The curves come from `make records` at commit 0ab0999, which runs `records/records.toml` (the channel configuration with the records' own benches) and draws the plots with `records/plot_curves.py`. That run stopped after `flags_mismatch`, whose 40-sample yield at slow_cold missed its line, so the noise, matching and supply-by-block records below are from the earlier runs they name.
+The curves come from `make records`, which runs `records/records.toml` (the channel configuration with the records' own benches) and draws the plots with `records/plot_curves.py`. The error curve was run again at commit 8c9cb37, after the floor current was halved (`signoff sim records/records.toml error_sweep -j 3`, then `python3 records/plot_curves.py error`). The other three curves are from `make records` at commit 0ab0999, with the earlier floor. That run stopped after `flags_mismatch`, whose 40-sample yield at slow_cold missed its line, so the noise, matching and supply-by-block records below are from the earlier runs they name.
 
 ![Ranked output error against input](error_vs_input.png)
 
-The ranked output error over 2 to 20 uA in 0.5 uA steps (bench `error_sweep`, ten frames with h = 4 through the whole channel and the sequencer, `rank_core` extracted) stays within 0.032 uA at tt, 0.112 uA at slow_cold and 0.153 uA at fast_hot, against the 0.6 uA line.
+The ranked output error over 2 to 20 uA in 0.5 uA steps (bench `error_sweep`, ten frames with h = 4 through the whole channel and the sequencer, `rank_core` extracted) stays within 0.040 uA at tt, 0.119 uA at slow_cold and 0.154 uA at fast_hot, against the 0.6 uA line.
 
 ![Ranking yield against input level](yield_vs_level.png)
 
