@@ -50,7 +50,7 @@ Every row of the specification and the project's own rows, at every corner, are 
 
 ## Simulation settings
 
-Every deck runs with gear integration at reltol 1e-4, with the KLU matrix solver, which gave the same `rank_op` margin and re-resolution to the last printed digit and ran it 29% faster (28.6 s against 20.2 s at tt, ngspice on copies of the deck that `signoff sim` wrote at commit 5d6d6f0, `rank_core` extracted). Seven decks set 1e-3 for speed, six of them judged on digital outcomes, after their outcomes were compared at both settings. `tie` and `channel` gave the same codes, `valid` bits and verdicts in every frame at tt, slow_cold and fast_hot, and for `channel` also at 1.5 V (commit 393cbd1, `rank_core` extracted). `rank_op` (margin 5.8441 and 5.8438 uA, re-resolution 12 and 12 ns, slow_cold, nominal devices), `power` (1.88343 and 1.88349 mW at tt) and `flags` (the same seven flag pairs at slow_cold on the extracted core) were compared on an earlier design, with the two-cycle reset, the 150 uA rejection tails and an earlier layout, and were not compared again. `rank_op` also caps its steps at 5 ns in place of 2 ns, on a 1 ns output grid: against the CI run of commit 514e4da, the CI run of commit cc317b4 (with KLU) gave the same verdict in all 103 `rank_op` runs (40, 40 and 20 samples at slow_cold and the three nominal corners), with margins within 12.7 nA and re-resolution within 1 ns. `tie` and `channel` also cap their steps at 10 ns in place of 5 ns: at commit 1ef8d70 every frame's codes and `valid` bits were the same as in the CI run of commit cc317b4, for `tie` at the three corners and for `channel` at the three corners and at 1.5 V, with `channel`'s ranked outputs within 2 nA. `flags_mismatch` (commit 0ab0999, 20 samples at slow_cold and at fast_hot) gave the same verdict in all 40 samples, and its smallest margin of the flag nodes moved by at most 8 mV (19.0 mV at 1e-4 and 19.4 mV at 1e-3 in the closest sample). `accuracy` (commit 0ab0999, all three corners, and the `model` bench at tt, which reruns its frames) gave every one of its 20 ranked outputs within 1.1 nA of the 1e-4 run at each corner, its error 0.0373, 0.1125 and 0.1536 uA against 0.0382, 0.1135 and 0.1537 uA, and `model_agreement` 0.0275 against 0.0277 uA. The other decks that read small current errors stay at 1e-4, because at 1e-3 the `column` error at fast_hot read 0.111 uA against 0.132 uA at 1e-4 and 0.134 uA at 1e-5, and `tie_spacing` moved by a step of its search.
+Every deck runs with gear integration at reltol 1e-4, with the KLU matrix solver, which gave the same `rank_op` margin and re-resolution to the last printed digit and ran it 29% faster (28.6 s against 20.2 s at tt, ngspice on copies of the deck that `signoff sim` wrote at commit 5d6d6f0, `rank_core` extracted). Eight decks set 1e-3 for speed, six of them judged on digital outcomes, after their outcomes were compared at both settings. `bottom_tie` gave the same codes and `valid` bits in every frame at both settings, its ranked outputs within 5.3 nA and its error 0.1168 against 0.1177 uA (slow_cold, `rank_core` extracted, the circuits of commit 8c9cb37). `tie` and `channel` gave the same codes, `valid` bits and verdicts in every frame at tt, slow_cold and fast_hot, and for `channel` also at 1.5 V (commit 393cbd1, `rank_core` extracted). `rank_op` (margin 5.8441 and 5.8438 uA, re-resolution 12 and 12 ns, slow_cold, nominal devices), `power` (1.88343 and 1.88349 mW at tt) and `flags` (the same seven flag pairs at slow_cold on the extracted core) were compared on an earlier design, with the two-cycle reset, the 150 uA rejection tails and an earlier layout, and were not compared again. `rank_op` also caps its steps at 5 ns in place of 2 ns, on a 1 ns output grid: against the CI run of commit 514e4da, the CI run of commit cc317b4 (with KLU) gave the same verdict in all 103 `rank_op` runs (40, 40 and 20 samples at slow_cold and the three nominal corners), with margins within 12.7 nA and re-resolution within 1 ns. `tie` and `channel` also cap their steps at 10 ns in place of 5 ns: at commit 1ef8d70 every frame's codes and `valid` bits were the same as in the CI run of commit cc317b4, for `tie` at the three corners and for `channel` at the three corners and at 1.5 V, with `channel`'s ranked outputs within 2 nA. `flags_mismatch` (commit 0ab0999, 20 samples at slow_cold and at fast_hot) gave the same verdict in all 40 samples, and its smallest margin of the flag nodes moved by at most 8 mV (19.0 mV at 1e-4 and 19.4 mV at 1e-3 in the closest sample). `accuracy` (commit 0ab0999, all three corners, and the `model` bench at tt, which reruns its frames) gave every one of its 20 ranked outputs within 1.1 nA of the 1e-4 run at each corner, its error 0.0373, 0.1125 and 0.1536 uA against 0.0382, 0.1135 and 0.1537 uA, and `model_agreement` 0.0275 against 0.0277 uA. The other decks that read small current errors stay at 1e-4, because at 1e-3 the `column` error at fast_hot read 0.111 uA against 0.132 uA at 1e-4 and 0.134 uA at 1e-5, and `tie_spacing` moved by a step of its search.
 
 ## Phases
 
