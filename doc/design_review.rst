@@ -67,7 +67,7 @@ that is not built yet is listed in ``signoff/pending``.
    * - R10
      - Dark columns still produce a winner, so a dark rank gets a code with ``valid`` set.
      - medium
-     - A fifth WTA cell fed by a 1 uA floor, with no decision output.
+     - A fifth WTA cell fed by a floor current, with no decision output.
      - ``channel`` frame with one lit and three dark columns
    * - R11
      - The sample window is 250 ns, and a 2 uA column starting above its level needs longer.
