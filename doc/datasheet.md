@@ -73,46 +73,48 @@ The chosen column is the lowest-numbered one with `dhi` high, or if there is non
 
 ## Results
 
-Every row below was run at commit 3488dd8 by `.ci/run` from a clean clone (the run at commit cc317b4 gave the same figures) (`signoff run` on `signoff/ermine.toml` and `signoff/rank_core.toml`), and both configurations ended in SIGNOFF PASS. The netlist column says what was simulated: "extracted core" means `rank_core` as Magic extracts it from the drawn layout (capacitance to ground and coupling) with every other cell from its schematic; "schematic" means a block bench that runs its cells alone from the schematic, with the drawn core's wiring as estimated loads where it applies. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 105 C, passives low). Rows of 0/1 figures read 1 when met. The first fourteen rows are the specification's, the rest are the design's own budget lines.
+Every row below was run at commit bf8ec32 by `.ci/run` from a clean clone (`signoff run` on `signoff/ermine.toml` and `signoff/rank_core.toml`), and both configurations ended in SIGNOFF PASS. A second clean run at commit b959a45, with the same circuits, gave the same figures. The netlist column says what was simulated: "extracted core" means `rank_core` as Magic extracts it from the drawn layout (capacitance to ground and coupling) with every other cell from its schematic; "schematic" means a block bench that runs its cells alone from the schematic, with the drawn core's wiring as estimated loads where it applies. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high) and fast_hot (ff, 1.98 V, 105 C, passives low). Rows of 0/1 figures read 1 when met. The first fourteen rows are the specification's, the rest are the design's own budget lines.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| rank_mismatch | at least 0.95 yield |  | 1 (mean of 40 samples) |  | `rank_op` | extracted core |
-| rank_mismatch_fine (stretch) | at least 0.95 yield |  | 0.975 (spacing=0.25, mean of 40 samples) |  | `rank_op` | extracted core |
-| output_accuracy | at most 0.6 uA | 0.0373 | 0.113 | 0.154 | `accuracy` | extracted core |
+| rank_mismatch | at least 0.95 yield |  | 1 (40 samples) |  | `rank_op` | extracted core |
+| rank_mismatch_fine (stretch) | at least 0.95 yield |  | 0.95 (spacing=0.25, 40 samples) |  | `rank_op` | extracted core |
+| output_accuracy | at most 0.6 uA | 0.0382 | 0.117 | 0.154 | `accuracy` | extracted core |
 | function_tt | at least 1 | 1 |  |  | `channel` | extracted core |
 | function | at least 1 | 1 | 1 | 1 | `channel` | extracted core |
-| function_1v5 (stretch) | at least 1 | 1 (vdd=1.5) | 1 (vdd=1.5) | 1 (vdd=1.5) | `channel` | extracted core |
+| function_1v5 (stretch, counts codes and `valid` bits only, and at slow_cold the held outputs of 20 uA inputs fail the output accuracy) | at least 1 | 1 (vdd=1.5) | 1 (vdd=1.5) | 1 (vdd=1.5) | `channel` | extracted core |
 | flags | at least 1 | 1 | 1 | 1 | `flags` | extracted core |
 | supply_power | at most 2.0 mW | 1.81 |  |  | `power` | extracted core |
 | wta_stability | at least 45 deg | 67.3 | 66.3 | 62.4 | `wta_loop` | schematic |
-| model_agreement | at most 0.3 uA | 0.0275 |  |  | `model` | model against extracted channel |
+| model_agreement | at most 0.3 uA | 0.0270 |  |  | `model` | model against extracted channel |
 | logic_bench | at most 0 | 0 |  |  | `seq_bench` | model and RTL |
 | logic_reset | at most 0 | 0 |  |  | `seq_bench` | model and RTL |
 | logic_slack | at least 0 ns | 0.0957 |  |  | `seq_flow` | routed sequencer |
 | logic_route | at most 0 | 0 |  |  | `seq_flow` | routed sequencer |
-| output_copy_mismatch | within 0.6 uA, 3 sigma |  | -0.458 to 0.584 (20 samples) | -0.062 to 0.446 (20 samples) | `output_copy` | schematic |
+| output_copy_mismatch | within 0.6 uA, 3 sigma |  | -0.458 to 0.584 (20 samples) | -0.0619 to 0.446 (20 samples) | `output_copy` | schematic |
 | flags_mismatch | at least 0.95 yield |  | 1 (20 samples) | 1 (20 samples) | `flags_mismatch` | schematic |
 | rank_mismatch_top | at least 0.95 yield |  | 1 (base=18.5, 20 samples) |  | `rank_op` | extracted core |
+| bottom_tie_function | at least 1 | 1 | 1 | 1 | `bottom_tie` | extracted core |
+| bottom_tie_accuracy | at most 0.6 uA | 0.0427 | 0.117 | 0.178 | `bottom_tie` | extracted core |
 | single_capture | at least 1 | 1 | 1 | 1 | `tie` | extracted core |
-| near_tie_spacing | at most 0.05 uA | 0.025 | 0.0344 | 0.0156 | `tie_spacing` | extracted core |
+| near_tie_spacing | at most 0.05 uA | 0.0219 | 0.0344 | 0.0156 | `tie_spacing` | extracted core |
 | four_way_tie_capture | at least 1 | 1 |  |  | `power` | extracted core |
 | reresolution | at most 150 ns | 16 | 17 | 14 | `rank_op` | extracted core |
 | wta_stability_fast_cold | at least 45 deg |  |  | 59.5 (temp=-40) | `wta_loop` | schematic |
 | loop_bench_flags | at least 1 | 1 | 1 | 1 | `wta_loop` | schematic |
-| column_memory_error | at most 0.12 uA | 0.0128 | 0.0719 | 0.094 | `column` | schematic |
+| column_memory_error | at most 0.12 uA | 0.0128 | 0.0719 | 0.0940 | `column` | schematic |
 | hold_droop | at most 0.05 uA | 0.00112 | 0.000905 | 0.0218 | `column` | schematic |
-| column_line | at least 0.55 V | 0.965 | 0.648 | 1.3 | `column` | schematic |
+| column_line | at least 0.55 V | 0.965 | 0.648 | 1.30 | `column` | schematic |
 | unselected_pixel_node | at least 0 V | 0.227 | 0.201 | 0.237 | `column` | schematic |
-| overflow_leak | at most 20 nA | 0.55 | 0.0343 | 4.99 | `column` | schematic |
+| overflow_leak | at most 20 nA | 0.550 | 0.0343 | 4.99 | `column` | schematic |
 | switch_overdrive | at least 0.1 V | 0.395 | 0.126 | 0.678 | `switch_sweep` | schematic |
 | winner_decisions | at least 1 | 1 | 1 | 1 | `decide_table` | schematic |
-| decision_margin | at least 5 % | 40 | 40 | 37.8 | `decide_table` | schematic |
+| decision_margin | at least 5 % | 40.0 | 40 | 37.8 | `decide_table` | schematic |
 | tie_low_threshold | at least 1 | 1 | 1 | 1 | `decide_table` | schematic |
 | winner_node | at most 1.05 V | 0.794 | 1.00 | 0.605 | `decide_table` | schematic |
 | output_mirror_error | at most 0.12 uA | 0.0164 | 0.0661 | 0.0811 | `outmirror_stage` | schematic |
 | sequencer_cosim | at least 1 | 1 | 1 | 1 | `seq_cosim` | schematic |
-| model_output_error | at most 0.6 uA | 0.0539 | 0.189 | 0.188 | `model_sweep` | model from extracted block runs |
+| model_output_error | at most 0.6 uA | 0.0541 | 0.216 | 0.187 | `model_sweep` | model from extracted block runs |
 
 In the same run `signoff run signoff/rank_core.toml` passed Magic and KLayout DRC, LVS, extraction, and `core_op`, which ranks 9.0 to 10.5 uA in both column orders at all three corners on the extracted core (230.6 by 587.7 um). Four planted faults, each a patch applied to a copy, were caught by the checks they aim at: the floor cell's bias device drawn at L 1 (`winner_decisions`), rank 2's output memory taking its two phase pairs in the wrong order (`model_output_error`, through the model), two WTA input units of column 1 wired to column 2 in the layout (LVS of `rank_core.toml`), and the sequencer excluding the live choice while `ckn` is high (`sequencer_cosim` and `logic_bench`). The supply split by block below was not rerun since the output memories and the four-unit cascode replica were added.
 
@@ -230,7 +232,7 @@ The `model` bench makes the 27 parameters from six block runs (`model/blocks/`) 
 ## What was not run
 
 - `signoff run` labels every channel row "schematic" in its table, because only `rank_core` has a layout; the rows marked extracted above did simulate the extracted core.
-- Crossed corners (`make crossings`, `doc/crossings.md`) were last run before the three-cycle reset, the rejection tail cut and the present layout, and were not repeated.
+- Crossed corners (`make crossings`, `doc/crossings.md`) were last run before the three-cycle reset, the rejection tail cut and the present layout, and were not repeated. Only `bottom_tie` was run on the present design at one crossing (ss, 1.62 V, -40 C with passives low, extracted core), where both its rows are met.
 - The reltol comparisons of `rank_op`, `power` and `flags` (README, Simulation settings) were made on an earlier design and were not repeated.
 - The held-current noise is an estimate from `.noise` at the sampling operating point; no transient noise was simulated, and the output mirror's own sample was not analysed.
 - The model was compared with the transistors at tt only, on the `accuracy` frames; the `channel` frames were last compared at commit 393cbd1 (codes and `valid` bits agreed in every frame).
