@@ -67,4 +67,4 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make records` | runs the records too long for CI (`records/records.toml`) and draws the datasheet's curves |
 | `make crossings` | runs the crossed corners of `doc/crossings.md` |
 
-CI runs `.ci/run`, which installs what it needs and calls `make test`. On the 8-core design machine it took 23.7 minutes and 175 core-minutes (user plus sys) from a clean clone at commit ee4539f, and 19.5 minutes and 141 core-minutes at commit 3488dd8 with the same benches, so the figure varies by a quarter from run to run. An earlier run at commit cc317b4, with 5 ns steps in `tie` and `channel`, took 27.0 minutes and 184 core-minutes.
+CI runs `.ci/run`, which installs what it needs and calls `make test`. On the 8-core design machine it took 28.7 minutes and 217 core-minutes (user plus sys) from a clean clone at commit bf8ec32, over the 180 core-minute budget, which stands in `signoff/pending`. The `bottom_tie` bench adds about 14 core-minutes. Earlier runs without it read 141 to 184 core-minutes with the same benches, so the figure varies by a quarter from run to run.
