@@ -61,10 +61,9 @@ xbn vcc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 
 * FLOOR CELL
 * About 0.55 uA, so a frame of dark columns is won here and no column node
-* rises. While the memories sample, every column node falls toward ground and
-* must overtake the floor after smpd falls. At 1.1 uA four 2 uA columns in a tie
-* passed it only after the rank-0 hold at slow_cold, so the diode is two units
-* and the floor half the bias branch.
+* rises. The diode is two units, so the floor is half its bias branch: column
+* nodes fall to ground while the memories sample, and four 2 uA columns in a
+* tie must climb past the floor before the rank-0 hold.
 xm4 d4 vcg r4 vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xr4 r4 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk4 floor vcn d4 vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
