@@ -53,6 +53,16 @@ def value_at(x, y, at):
     return y[-1]
 
 
+def settled_value(x, y, at, since, tolerance):
+    """y at x = at, provided it moved by at most tolerance (a fraction of its
+    value there) from x = since."""
+    late = value_at(x, y, at)
+    early = value_at(x, y, since)
+    if late == 0 or abs(late - early) > tolerance * abs(late):
+        raise MeasureError(f"not settled: {early:g} at {since:g}, {late:g} at {at:g}")
+    return late
+
+
 def crossing(x, y, level, start=None, rising=None):
     """First x after start where y crosses level (rising, falling or either)."""
     first = 0

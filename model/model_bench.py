@@ -147,8 +147,10 @@ def core_parameters(run_dir):
 
     # floor cell, every column excluded
     # The floor node climbs from ground after the last exclusion and wins in
-    # about 0.7 us at slow_cold, so it is read 1.375 us after it.
-    floors = [current_ua(name, f"i(vi{name})", 5.6e-6) for name in "ab"]
+    # about 0.7 us at slow_cold, so it is read 1.375 us after it, and must not
+    # move by 1% over the 0.5 us before.
+    floors = [measure.settled_value(*waveform(name, f"i(vi{name})"), 5.6e-6, 5.1e-6, 0.01) * 1e6
+              for name in "ab"]
     params["floor_ua"] = sum(floors) / len(floors)
 
     # re-resolution after each exclusion of set a

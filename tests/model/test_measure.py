@@ -63,6 +63,28 @@ class Settling(unittest.TestCase):
             measure.settling_tau(times, values, 100e-9, 600e-9)
 
 
+class Settled(unittest.TestCase):
+
+    def test_settled_step_reads_its_value(self):
+        times, values = exponential(20e-9, 100e-9, 0.0, 0.55)
+        self.assertAlmostEqual(measure.settled_value(times, values, 900e-9, 500e-9, 0.01), 0.55, places=6)
+
+    def test_rising_step_not_settled_fails(self):
+        times, values = exponential(200e-9, 100e-9, 0.0, 0.55)
+        with self.assertRaises(MeasureError):
+            measure.settled_value(times, values, 300e-9, 200e-9, 0.01)
+
+    def test_falling_tail_not_settled_fails(self):
+        times, values = exponential(200e-9, 100e-9, 0.55, 0.0)
+        with self.assertRaises(MeasureError):
+            measure.settled_value(times, values, 900e-9, 500e-9, 0.01)
+
+    def test_read_outside_run_fails(self):
+        times, values = exponential(20e-9, 100e-9, 0.0, 0.55, stop=400e-9)
+        with self.assertRaises(MeasureError):
+            measure.settled_value(times, values, 900e-9, 500e-9, 0.01)
+
+
 class Fits(unittest.TestCase):
 
     def test_line(self):
