@@ -173,11 +173,11 @@ Both flags are right at the four 0.5 uA cases in 37 of 40 samples at slow_cold a
 
 ## Near ties
 
-Two columns closer than d* both pass the high threshold at the edge that raises `ckn`, and the sequencer then takes the lower-numbered one. The other wins the next rank, so the frame still ranks every column once, with the two in column order instead of size order. Above d* near ties are ranked by size. In an exact tie of three or four columns every tied column passes the low threshold, and each tied column is captured once, in an order that is not defined. At fast_hot, for example, four columns at 2 uA come out in the order 0, 1, 3, 2 (`bottom_tie`, extracted core, commit 8c9cb37). A decision that sits at mid-rail at the `ckn` edge can resolve either way in its register; either outcome gives one capture a rank, which the logic bench checks by forcing the tied columns' decisions both ways.
+Two columns closer than d* both pass the high threshold at the edge that raises `ckn`, and the sequencer then takes the lower-numbered one. The other wins the next rank, so the frame still ranks every column once, with the two in column order instead of size order. Above d* near ties are ranked by size. In an exact tie of three or four columns each tied column is captured once, in an order that is not defined, because which of the tied columns pass the thresholds at the `ckn` edge differs with the corner. At fast_hot, for example, four columns at 2 uA come out in the order 0, 1, 3, 2 (`bottom_tie`, extracted core, commit 8c9cb37). A decision that sits at mid-rail at the `ckn` edge can resolve either way in its register; either outcome gives one capture a rank, which the logic bench checks by forcing the tied columns' decisions both ways.
 
 ## Inputs below 2 uA
 
-The WTA has a fifth cell fed by a floor current, so that a rank whose columns are all dark wins nothing and its `valid` bit stays low. The floor node sits near ground while a column wins, and after the last lit column is excluded it climbs on the floor current alone, so the floor wins again only 0.45 to 0.7 us later (the model's block runs) and a dark rank's output holds at most the floor's current. A column below the floor current is outside the 2 to 20 uA range. Near the floor it competes with the floor cell, so such a column can be reported as a ranked winner, and its output then carries the floor's current, not its own (the design review, C7, found a 1.0 uA column reported so at fast_hot on the first cut, with a floor twice the present one). The floor current, as the `model_sweep` bench reads it from the block runs at commit 17071bd, is 0.573 uA at tt, 0.553 uA at slow_cold and 0.612 uA at fast_hot.
+The WTA has a fifth cell fed by a floor current, so that a rank whose columns are all dark wins nothing and its `valid` bit stays low. The floor node sits near ground while a column wins, and after the last lit column is excluded it climbs on the floor current alone, so the floor wins again only 0.45 to 0.7 us later (the model's block runs at commit 17071bd) and a dark rank's output holds at most the floor's current. A column below the floor current is outside the 2 to 20 uA range. Near the floor it competes with the floor cell, so such a column can be reported as a ranked winner, and its output then carries the floor's current, not its own (the design review, C7, found a 1.0 uA column reported so at fast_hot on the first cut, with a floor twice the present one). The floor current, as the `model_sweep` bench reads it from the block runs at commit 17071bd, is 0.573 uA at tt, 0.553 uA at slow_cold and 0.612 uA at fast_hot.
 
 ## Held-current noise
 
