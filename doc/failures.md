@@ -125,8 +125,8 @@ This is the fourth attempt on the flags under mismatch, and the 40-sample yield 
 
 ## Rank 0 lost in a tie at the bottom of the range
 
-A frame of four 2 uA columns after a frame of four 20 uA columns, h = 4, ended at slow_cold with `valid` 0111 on the extracted core: rank 0 captured nothing and held 1.146 uA, the floor cell's current, and column 3 was never reported. 2.1, 2.0, 2.0, 2.0 uA was led by column 3 with 1.34 uA. No whole-channel bench had a frame whose largest columns all sat near 2 uA, so `bottom_tie` was added with these frames.
+A frame of four 2 uA columns after a frame of four 20 uA columns, h = 4, ended at slow_cold with `valid` 0111 on the extracted core: rank 0 captured nothing and held 1.146 uA, the floor cell's current, and column 3 was never reported. 2.1, 2.0, 2.0, 2.0 uA was led by column 3 with 1.34 uA. No whole-channel bench had a frame whose largest columns all sat near 2 uA, so `bottom_tie` was added with these frames. The decision times here come from copies of that deck that also wrote the phases and decisions, at commits c546e56 (before) and 8c9cb37 (after).
 
-While `smpd` is high the memory outputs are off, so every column's WTA input falls toward ground, while the floor node keeps the win. Once `smpd` falls each column node climbs with its own current less the input device's, which the floor sets (1.09 uA at slow_cold), so a 2 uA column climbs on 0.9 uA. The four tied columns passed the floor 417 to 423 ns after the fall of `smpd`, and the rank-0 decisions and output are taken 374 ns after it.
+While `smpd` is high the memory outputs are off, so every column's WTA input falls toward ground, while the floor node keeps the win. Once `smpd` falls each column node climbs with its own current less the input device's, which the floor sets (1.09 uA at slow_cold), so a 2 uA column climbs on 0.9 uA. The rank-0 decisions and output are taken 374 ns after the fall of `smpd`, and the four tied columns' `dlo` rose 43 to 49 ns after that. In the near tie column 3 passed both thresholds 26 ns before it and column 0 only 38 ns after it.
 
-The fix halves the floor current to about 0.55 uA: the floor's bias diode is two units in place of one, in the schematic and in `layout/wta.tcl`. The columns then climb on about 1.5 uA toward a slightly lower floor node. On the extracted core at slow_cold every tied column's `dlo` now rises 108 to 113 ns before the rank-0 hold, and `bottom_tie` is met at tt, slow_cold and fast_hot and at ss, 1.62 V, -40 C with passives low. On the schematic at slow_cold, a quarter of the old floor (a diode of four units) gave the tied columns only 26 ns more than half, so half was kept.
+The fix halves the floor current to about 0.55 uA: the floor's bias diode is two units in place of one, in the schematic and in `layout/wta.tcl`. The columns then climb on about 1.5 uA. On the extracted core at slow_cold every tied column's `dlo` now rises 108 to 113 ns before the rank-0 hold, and `bottom_tie` is met at tt, slow_cold and fast_hot and at ss, 1.62 V, -40 C with passives low. On the schematic at slow_cold, a quarter of the old floor (a diode of four units) gave the tied columns only 26 ns more than half, so half was kept.
