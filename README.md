@@ -67,4 +67,4 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make records` | runs the records too long for CI (`records/records.toml`) and draws the datasheet's curves |
 | `make crossings` | runs the crossed corners of `doc/crossings.md` |
 
-CI runs `.ci/run`, which installs what it needs and calls `make test`. On the 8-core design machine it took 28.8 minutes and 219 core-minutes (user plus sys) from a clean clone at commit 534a7b6 (28.7 and 217 at commit bf8ec32), over the 180 core-minute budget, which stands in `signoff/pending`. The `bottom_tie` bench adds about 14 core-minutes. Earlier runs without it read 141 to 184 core-minutes with the same benches, so the figure varies by a quarter from run to run.
+CI runs `.ci/run`, which installs what it needs and calls `make test`. On the 8-core design machine it took 31.8 minutes and 240 core-minutes (user plus sys) from a clean clone at commit 1d50899, and 28.7 to 28.8 minutes and 217 to 219 core-minutes at commits bf8ec32 and 534a7b6, over the 30-minute and 180 core-minute budget, which stands in `signoff/pending`. The `bottom_tie` bench adds about 14 core-minutes. Earlier runs without it read 141 to 184 core-minutes with the same benches, so the figure varies by a quarter from run to run.
